@@ -11,8 +11,9 @@ EDGE = 2e-9  # clock edge
 # Pin edges are 3 ns so that their corners never fall on a clock corner or 50% point: near-coincident
 # breakpoints made ngspice step back in time behind the Icarus bridge.
 PIN_EDGE = 3e-9
-VCM = 1.6
-VTGT = 1.2
+# The rows apply at VREF = 1.2 V; the VREF range runs set the corner parameter vref.
+VTGT = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+VCM = VTGT + 0.4
 PRODUCTION = {"vdd": 3.3, "dvdd": 1.2, "temp": 27.0}  # conditions of the production trim
 
 

@@ -50,3 +50,25 @@ def test_missing_or_garbled_reading_fails(reading):
 def test_reading_far_off_fails():
     with pytest.raises(procedure.TrimError, match="beyond any trim"):
         procedure.trim(lambda code: 1.6, 1.2)
+
+
+@pytest.mark.parametrize("offset_mv, step, codes", [(-3.0, 0.23, [16, 28, 29]), (3.0, 0.27, [16, 4, 5])])
+def test_a_step_off_its_design_is_measured_far_from_16(offset_mv, step, codes):
+    part = FakePart(offset_mv, step_mv=step)
+    result = procedure.trim(part, 1.2)
+    assert part.codes == codes
+    assert result.step_mv == pytest.approx(step)
+    assert result.reads == 3
+    assert abs(result.residual_mv) <= step / 2 + 1e-9
+
+
+def test_near_16_the_designed_step_is_kept():
+    part = FakePart(0.6, step_mv=0.23)
+    result = procedure.trim(part, 1.2)
+    assert part.codes == [16, 14]
+    assert result.step_mv == pytest.approx(0.25)
+
+
+def test_a_broken_array_fails():
+    with pytest.raises(procedure.TrimError, match="step reads"):
+        procedure.trim(FakePart(-3.0, step_mv=0.05), 1.2)
