@@ -3,9 +3,9 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ      := build/seq
 RTL      := rtl/javal_seq.sv
 
-.PHONY: all cosim gates logic logic_gates cycle test clean
+.PHONY: all cosim gates logic logic_gates cycle layout layout_png test corners clean
 
-all: cosim gates
+all: cosim gates layout
 
 # SEQUENCER FOR D_COSIM
 cosim: $(SEQ)/javal_seq.vvp
@@ -38,16 +38,39 @@ logic_gates: $(SEQ)/javal_seq_gates.json tests/logic/tb_javal_seq.sv
 		|| (cat $(SEQ)/tb_javal_seq_gates.log; false)
 	vvp -n $(SEQ)/tb_javal_seq_gates.vvp
 
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/javal_core.mag
+
+# Magic's batch mode exits 0 after a Tcl error, so the log decides.
+build/layout/javal_core.mag: layout/javal_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@if grep -i "error" build/layout/magic.log; then rm -f $@; false; fi
+
+# doc/javal_core_layout.png is made here from the GDS that signoff's extraction writes
+layout_png: layout
+	signoff extract signoff/javal_core.toml javal_core
+	klayout -zz -r layout/javal_core_png.py -rd gds=build/extracted/javal_core.gds -rd png=doc/javal_core_layout.png
+
 # WHOLE CYCLE AT THE TYPICAL CORNER
 cycle: all
 	signoff sim signoff/javal.toml cycle --corner tt
 
 # WHAT CI RUNS
-# The pending list is printed whatever the verdict, and the verdict stays the exit status.
+# Both configurations run whatever the first gives. The pending list is printed whatever the
+# verdicts, and the worse verdict stays the exit status.
 test: all
 	python3 -m pytest -q tests
 	status=0; signoff run signoff/javal.toml || status=$$?; \
+	signoff run signoff/javal_core.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# CROSSED CORNERS AND VREF RANGE, outside CI
+corners: all
+	python3 -m javal.corners
+
 clean:
-	rm -rf $(SEQ)
+	rm -rf $(SEQ) build/layout build/corners

@@ -29,6 +29,7 @@ xcore_r AVDD 0 VCM_r VTGT_r VOUT_r VG_r samp_h_r samp_hb_r guard_h_r guard_hb_r 
 cl_r VOUT_r 0 {cload}
 vinj_r VOUT_r xo_r dc 0 ac 1
 iinj_r 0 VOUT_r dc 0 ac 0
+ifs_r 0 xcore_r.fs dc 0 ac 0
 
 * The held charge has no DC path, so these bench-only resistors set the operating point of the read
 * phase: fs at VCM, t at VG, and fb halfway between cfb and 2 VCM - VTGT, which puts VOUT at VTGT. They are
@@ -61,9 +62,10 @@ xcore_s AVDD 0 VCM_s VTGT_s VOUT_s VG_s samp_h_s samp_hb_s guard_h_s guard_hb_s 
 cl_s VOUT_s 0 {cload}
 vinj_s VOUT_s xo_s dc 0 ac 1
 iinj_s 0 VOUT_s dc 0 ac 0
+ifs_s 0 xcore_s.fs dc 0 ac 0
 
 .control
-save VOUT_r xo_r VOUT_s xo_s vinj_r#branch vinj_s#branch
+save VOUT_r xo_r VOUT_s xo_s vinj_r#branch vinj_s#branch VG_r VG_s xcore_r.fs xcore_s.fs
 op
 
 * a failed operating point falls back to a transient one that leaves the held nodes unsettled
@@ -103,5 +105,30 @@ meas ac samp_pm_deg find ph_s at=samp_ugf_hz
 meas ac read_gain_1k_db find db_r at=1k
 let worst = min(read_pm_deg, samp_pm_deg)
 echo "phase_margin_deg = $&worst"
+
+* GUARD FOLLOWER
+* mg2's gate and drain both sit on VG inside javal_buffer, so no port between the blocks carries the
+* whole loop, and a double injection at gdrain or gtail stays under 0 dB at every frequency. The loop
+* gain is taken from the follower's closed-loop response instead, T = H/(1 - H) with H = VG/fs, driven
+* by a current into fs. In sampling this reads 2 to 3 degrees above a break at mg2's gate.
+alter @iinj_r[acmag] = 0
+alter @iinj_s[acmag] = 0
+alter @ifs_r[acmag] = 1
+alter @ifs_s[acmag] = 1
+ac dec 40 10 100meg
+let follow_r = v(VG_r)/v(xcore_r.fs)
+let follow_s = v(VG_s)/v(xcore_s.fs)
+let guard_r = follow_r/(1 - follow_r)
+let guard_s = follow_s/(1 - follow_s)
+let guard_mag_r = abs(guard_r)
+let guard_mag_s = abs(guard_s)
+let guard_ph_r = 180 + cph(guard_r)*180/pi
+let guard_ph_s = 180 + cph(guard_s)*180/pi
+meas ac guard_read_ugf_hz when guard_mag_r=1 fall=1
+meas ac guard_samp_ugf_hz when guard_mag_s=1 fall=1
+meas ac guard_read_pm_deg find guard_ph_r at=guard_read_ugf_hz
+meas ac guard_samp_pm_deg find guard_ph_s at=guard_samp_ugf_hz
+let guard_worst = min(guard_read_pm_deg, guard_samp_pm_deg)
+echo "guard_pm_deg = $&guard_worst"
 .endc
 .end

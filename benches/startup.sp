@@ -16,8 +16,10 @@ vdvdd DVDD 0 PWL(0 {dvdd_level*dvdd} {dvdd_start} {dvdd_level*dvdd} {dvdd_start+
 * REFERENCES, LOAD, TRIM TIES AND MACRO
 .include rig.spice
 .param code=16 cload=20p
-vvcm vcm_src 0 1.6
-vvtgt vtgt_src 0 1.2
+* The references ramp with AVDD, because the drains of the PMOS switches on VCM and VTGT sit in
+* n-wells on AVDD, and a reference driven ahead of AVDD powers the macro through those junctions.
+vvcm vcm_src 0 PWL(0 0 {avdd_start} 0 {avdd_start+ramp} 1.6)
+vvtgt vtgt_src 0 PWL(0 0 {avdd_start} 0 {avdd_start+ramp} 1.2)
 
 * LOGIC INPUTS
 vbias_on bias_on_source 0 PWL(0 {enable_level*dvdd} {enable_start} {enable_level*dvdd} {enable_start+1n} {dvdd})

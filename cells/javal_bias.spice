@@ -11,10 +11,13 @@ mnb pb nb rs AVSS sg13_hv_nmos w=4u l=4u ng=1 m=8 as=1.52p ad=1.52p ps=8.76u pd=
 xr rs AVSS AVSS rppd w=1u l=680u
 
 * START-UP
-* st is precharged to AVDD while disabled and kicks pb low on enable, and msd pulls it down once nb
-* carries current. The weak pull-up through mpu restarts the loop if AVDD ramps while enabled.
-mst pb st sx AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-mse sx on_h AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* st is precharged to AVDD while disabled and on enable draws a kick from pb into nb, until msd pulls
+* it down once nb carries current. The weak pull-up through mpu restarts the loop if AVDD ramps while
+* enabled. The kick moves the same charge off pb as onto nb, so both mirror rails rise together and
+* no buffer stage conducts ahead of the others. mst is long to keep the kick slow, because a hard kick
+* overshoots both rails and the overdriven buffer pulls the held VOUT down at wake.
+mst pb st sx AVSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
+mse sx on_h nb AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 msc st on_h AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
 mpu pu pu AVDD AVDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
 msu st on_hb pu AVDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u

@@ -40,6 +40,10 @@ mrns vabn pbl AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u p
 * OUTPUT STAGE
 mpo VOUT gp AVDD AVDD sg13_hv_pmos w=200u l=0.5u ng=10 as=76p ad=76p ps=400.76u pd=400.76u
 mno VOUT gn AVSS AVSS sg13_hv_nmos w=80u l=0.5u ng=8 as=30.4p ad=30.4p ps=160.76u pd=160.76u
+* At wake the class-AB pair moves charge from gp, parked at AVDD, onto gn, parked at AVSS. xcgn
+* (0.15 pF) evens the two gate charges, so both gates reach their quiescent levels together before
+* the loop runs. Without it gn arrives first and mno pulls the held VOUT down.
+xcgn gn AVSS cap_cmim w=10u l=10u
 
 * COMPENSATION
 * rppd zero resistors for phase lead at 50 pF

@@ -95,17 +95,4 @@ m2 dn fb tail AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
 mg1 gdrain fs gtail AVSS sg13_hv_nmos w=1.5u l=6u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
 mgd gtail fb gtail AVSS sg13_hv_nmos w=1.5u l=6u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
 
-* ESTIMATED PARASITICS (estimates until the core is extracted)
-* cap_cmim bottom plate to substrate, 2% of each capacitor
-cbp_cf cfb AVSS 100f
-cbp_ms ms AVSS 20f
-cbp_mb mb AVSS 20f
-cbp_mt mt AVSS 20f
-cbp_po po AVSS 2f
-cbp_t t AVSS 4f
-* wires
-cw_fs fs AVSS 15f
-cw_fb fb AVSS 15f
-cw_cfb cfb AVSS 20f
-cw_vout VOUT AVSS 30f
 .ends javal_core

@@ -5,6 +5,7 @@ from . import measure, rig, sim, trim
 SLEEP = 1e-3
 READY_LIMIT = 5e-6  # READY must be up by the specified wake time
 WINDOW = 8e-6  # error is followed from READY to this long after EN
+HELD_LEAD = 10e-9  # the held VOUT is read this long before the EN edge
 
 
 PROGRAMMED = (26e-6, 27e-6)  # held output read after the first refresh
@@ -35,10 +36,12 @@ def wake_figures(times, columns, planned, logic_high, label):
         raise sim.SimulationError(f"wake {label}: READY rose {ready * 1e6:.3f} us after EN, later than 5 us")
     woken = (measure.value_at(times, columns["VOUT"], en + 5e-6) - rig.VTGT) * 1e3
     after_ready = measure.worst_error(times, columns["VOUT"], rig.VTGT, en + ready, en + WINDOW) * 1e3
+    kick = measure.wake_kicks(times, columns["VOUT"], [(en, en + ready)], HELD_LEAD)[0] * 1e3
     print(f"ready_{label}_us = {ready * 1e6:.4f}")
     print(f"woken_{label}_mv = {woken:.4f}")
     print(f"after_ready_{label}_mv = {after_ready:.4f}")
-    return max(abs(woken), abs(after_ready))
+    print(f"wake_kick_{label}_mv = {kick:.4f}")
+    return max(abs(woken), abs(after_ready)), kick
 
 
 def main():
@@ -52,8 +55,10 @@ def main():
     programmed = (measure.mean(times, columns["VOUT"], *PROGRAMMED) - rig.VTGT) * 1e3
     print(f"programmed_mv = {programmed:.4f}")
     logic_high = sim.corner_parameters()["dvdd"]
-    worst = max(wake_figures(times, columns, planned, logic_high, label) for planned, label in zip(wakes, "ab"))
-    print(f"error_mv = {worst:.4f}")
+    figures = [wake_figures(times, columns, planned, logic_high, label) for planned, label in zip(wakes, "ab")]
+    errors, kicks = zip(*figures)
+    print(f"error_mv = {max(errors):.4f}")
+    print(f"wake_kick_mv = {max(kicks):.4f}")
 
 
 if __name__ == "__main__":

@@ -72,6 +72,18 @@ def worst_error(times, values, reference, start, stop):
     return max(inside, key=abs)
 
 
+def wake_kicks(times, values, windows, lead):
+    """Largest departure from the held value in each (edge, stop) window, magnitudes.
+
+    The held value is the record's value 'lead' before the edge.
+    """
+    if not windows:
+        raise MeasureError("no wake window to measure")
+    if lead <= 0:
+        raise MeasureError("the held value must be read before the edge")
+    return [abs(worst_error(times, values, value_at(times, values, edge - lead), edge, stop)) for edge, stop in windows]
+
+
 def mean(times, values, start, stop):
     """Time average of the record between start and stop (trapezoids)."""
     times, values = _record(times, values)

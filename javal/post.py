@@ -128,8 +128,11 @@ def bias_start(times, supply, start):
 def startup(folder):
     """Bias start from the enable (bias_on at 180 us) and from the end of a 100 us AVDD ramp (101 us), and the worse."""
     figures = {}
-    for label, start in (("enable", 180e-6), ("ramp", 101e-6)):
+    for label, start, stop in (("enable", 180e-6, 200e-6), ("ramp", 101e-6, 121e-6)):
         times, columns = measure.read_table(folder / f"startup_{label}.txt", ["supply"])
+        # an aborted transient still leaves the part of its record that it reached
+        if times[-1] < stop * (1 - 1e-6):
+            raise measure.MeasureError(f"the {label} record stops at {times[-1] * 1e6:.3f} us, before {stop * 1e6:.0f} us")
         figures[label] = bias_start(times, columns["supply"], start)
         print(f"bias_{label}_ua = {-columns['supply'][-1] * 1e6:.4f}")
         print(f"bias_{label}_us = {figures[label] * 1e6:.4f}")

@@ -87,3 +87,50 @@ def test_read_table_garbled(tmp_path):
         measure.read_table(path, ["a", "b"])
     with pytest.raises(FileNotFoundError):
         measure.read_table(tmp_path / "missing.txt", ["a"])
+
+
+def wake_record(kicks, held=1.2):
+    # a wake at 10 and 20 us, each with a 50 ns dip or rise of the given size, settling back to held
+    times = [index * 10e-9 for index in range(3001)]
+    values = []
+    for time in times:
+        value = held
+        for edge, kick in zip((10e-6, 20e-6), kicks):
+            if edge + 20e-9 <= time <= edge + 70e-9:
+                value = held + kick
+        values.append(value)
+    return times, values
+
+
+def test_wake_kick_known_answer():
+    times, values = wake_record([-0.3, 0.02])
+    kicks = measure.wake_kicks(times, values, [(10e-6, 14e-6), (20e-6, 24e-6)], 20e-9)
+    assert kicks == [pytest.approx(0.3), pytest.approx(0.02)]
+
+
+@pytest.mark.parametrize("sizes", [[-0.05, 0.08], [0.08, -0.05]])
+def test_wake_kick_worst_in_both_orders(sizes):
+    times, values = wake_record(sizes)
+    kicks = measure.wake_kicks(times, values, [(10e-6, 14e-6), (20e-6, 24e-6)], 20e-9)
+    assert max(kicks) == pytest.approx(0.08)
+    assert kicks == [pytest.approx(abs(size)) for size in sizes]
+
+
+def test_wake_kick_reads_the_held_value_before_the_edge():
+    # an output that drifted in sleep: the kick is taken from where it was held, not from the target
+    times, values = wake_record([-0.1, 0.0], held=1.15)
+    assert measure.wake_kicks(times, values, [(10e-6, 14e-6)], 20e-9) == [pytest.approx(0.1)]
+
+
+@pytest.mark.parametrize("windows, lead", [([], 20e-9), ([(10e-6, 40e-6)], 20e-9), ([(10e-6, 14e-6)], 0)])
+def test_wake_kick_rejects_bad_windows(windows, lead):
+    times, values = wake_record([-0.1, 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_kicks(times, values, windows, lead)
+
+
+def test_wake_kick_rejects_a_garbled_record():
+    times, values = wake_record([-0.1, 0.0])
+    values[500] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.wake_kicks(times, values, [(10e-6, 14e-6)], 20e-9)

@@ -133,3 +133,11 @@ def test_startup_takes_the_worse_in_both_orders(tmp_path, capsys, enable_tau, ra
     (tmp_path / "startup_ramp.txt").unlink()
     with pytest.raises(OSError):
         post.startup(tmp_path)
+
+
+def test_startup_record_cut_short_fails(tmp_path):
+    for label, start, stop in (("enable", 180e-6, 147e-6), ("ramp", 101e-6, 121e-6)):
+        times, supply = bias_record(start - 100e-6, 1e-6, 0.1e-6, stop)
+        write(tmp_path / f"startup_{label}.txt", [[(time, value)] for time, value in zip(times, supply)])
+    with pytest.raises(measure.MeasureError, match="enable record stops at 147"):
+        post.startup(tmp_path)
