@@ -11,7 +11,7 @@ vdvdd DVDD 0 PWL(0 0 1u {dvdd})
 * PHASES
 * The sequencer's order and spacing, from bench sources. A refresh samples from 2 us to 18 us and closes
 * read at 19 us. Sleeps of 20 us and 1.1 ms follow, first with VOUT floating, then pulled to AVSS:
-* read and guard open at each sleep, the enables drop one clock later, guard closes 4.5 us after a wake.
+* guard opens at each sleep, read and the enables one clock later, guard closes 4.5 us after a wake.
 vph_bias_on ph_bias_on 0 PWL(0 0 1.998u 0 2u {dvdd} 30.248u {dvdd} 30.25u 0 49.998u 0 50u {dvdd}
 + 60.248u {dvdd} 60.25u 0 1159.998u 0 1160u {dvdd} 1170.248u {dvdd} 1170.25u 0 1189.998u 0 1190u {dvdd}
 + 1200.248u {dvdd} 1200.25u 0 2299.998u 0 2300u {dvdd})
@@ -21,9 +21,9 @@ vph_buf_on ph_buf_on 0 PWL(0 0 1.998u 0 2u {dvdd} 30.248u {dvdd} 30.25u 0 49.998
 vph_samp ph_samp 0 PWL(0 0 1.998u 0 2u {dvdd} 17.998u {dvdd} 18u 0)
 vph_trim_apply ph_trim_apply 0 PWL(0 {dvdd} 1.998u {dvdd} 2u 0 18.498u 0 18.5u {dvdd})
 vph_tgt ph_tgt 0 PWL(0 0 1.998u 0 2u {dvdd} 18.748u {dvdd} 18.75u 0)
-vph_read ph_read 0 PWL(0 0 18.998u 0 19u {dvdd} 29.998u {dvdd} 30u 0 49.998u 0 50u {dvdd}
-+ 59.998u {dvdd} 60u 0 1159.998u 0 1160u {dvdd} 1169.998u {dvdd} 1170u 0 1189.998u 0 1190u {dvdd}
-+ 1199.998u {dvdd} 1200u 0 2299.998u 0 2300u {dvdd})
+vph_read ph_read 0 PWL(0 0 18.998u 0 19u {dvdd} 30.248u {dvdd} 30.25u 0 49.998u 0 50u {dvdd}
++ 60.248u {dvdd} 60.25u 0 1159.998u 0 1160u {dvdd} 1170.248u {dvdd} 1170.25u 0 1189.998u 0 1190u {dvdd}
++ 1200.248u {dvdd} 1200.25u 0 2299.998u 0 2300u {dvdd})
 vph_guard ph_guard 0 PWL(0 0 18.248u 0 18.25u {dvdd} 29.998u {dvdd} 30u 0 54.498u 0 54.5u {dvdd}
 + 59.998u {dvdd} 60u 0 1164.498u 0 1164.5u {dvdd} 1169.998u {dvdd} 1170u 0 1194.498u 0 1194.5u {dvdd}
 + 1199.998u {dvdd} 1200u 0 2304.498u 0 2304.5u {dvdd})

@@ -39,7 +39,9 @@ foreach name $controls
 end
 
 * RUN 1: AVDD WITHOUT DVDD, THEN DVDD, THEN ENABLE
-tran 100n 200u
+* The step is held to 20 ns because the DVDD detector and the twelve shifters regenerate together as
+* DVDD passes 0.7 to 0.9 V, and with longer steps the solver lost that edge (timestep too small).
+tran 100n 200u 0 20n
 
 * shifted controls with DVDD absent, all expected off
 let mid = v(AVDD)[length(v(AVDD))-1] / 2

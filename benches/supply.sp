@@ -20,7 +20,7 @@ vph_samp ph_samp 0 PWL(0 0 1.998u 0 2u {dvdd} 17.998u {dvdd} 18u 0)
 vph_guard ph_guard 0 PWL(0 0 18.248u 0 18.25u {dvdd} 29.998u {dvdd} 30u 0)
 vph_trim_apply ph_trim_apply 0 PWL(0 {dvdd} 1.998u {dvdd} 2u 0 18.498u 0 18.5u {dvdd})
 vph_tgt ph_tgt 0 PWL(0 0 1.998u 0 2u {dvdd} 18.748u {dvdd} 18.75u 0)
-vph_read ph_read 0 PWL(0 0 18.998u 0 19u {dvdd} 29.998u {dvdd} 30u 0)
+vph_read ph_read 0 PWL(0 0 18.998u 0 19u {dvdd} 30.248u {dvdd} 30.25u 0)
 vvcm vcm_src 0 {1.6}
 vvtgt vtgt_src 0 {1.2}
 

@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the macro was designed, with its cause and the fix taken. All of them
-were seen in ngspice on the schematic, in the block testbenches and scratch decks run during design; those
-runs are not kept, so their figures are not reproduced by CI.
+Each entry is a failure met while the macro was designed, with its cause and the fix taken. Unless an
+entry says otherwise, it was seen in ngspice on the schematic, in the block testbenches and scratch decks
+run during design. Those runs are not kept, so their figures are not reproduced by CI.
 
 Buffer and bias
 ---------------
@@ -32,6 +32,38 @@ Start-up pull-up current
 Sampled noise measured on fb alone
    The noise of S_tgt on cfb couples through CF up to about 100 MHz without moving charge onto fb, so the
    noise of fb against ground read 165 uV rms. The noise testbench now takes the noise across CF.
+
+Kick at wake
+   The start-up device pulled pb to 0.54 V and nb rose to 1.2 V, so every mirror of the buffer ran at
+   many times its current. vabn reached 2.1 V, gn rose to 1.0 V and mno pulled the held VOUT to 0.53 V
+   within 30 ns. The start-up device is now long (0.3 um by 10 um) and moves charge from pb into nb
+   rather than to AVSS, so both mirror rails rise together with no overshoot. That alone cut the kick
+   to 38 mV at tt in a scratch deck.
+
+Slow kick to AVSS only
+   A long start-up device that still pulled pb towards AVSS let pb lead nb by 0.2 us. vabn came up with
+   the PMOS mirrors while vabp and the cascode gate waited for nb, so mabn alone moved charge from gp to
+   gn, and VOUT still fell 102 mV.
+
+Buffer enabled after the bias
+   With the buffer enabled 2 us after the bias, VOUT still dipped 121 mV. The buffer's discharged mirror
+   gates shared charge with pb and nb and overshot the class-AB bias, and gn, with less gate charge than
+   gp, reached its quiescent level first.
+
+Soft-started class-AB bias
+   0.2 pF on vabp and vabn let the folded cascode come up first, but with the class-AB pair off it drove
+   gp and gn towards the rails, and the output stage came up 1.4 us late with a 42 mV dip.
+
+Gate charge balance
+   gn has less capacitance than gp, so at wake it reached its quiescent level first and mno pulled VOUT
+   down. 0.15 pF on gn (xcgn) evens the two, and with the new start-up the kick fell to 15.6 mV at tt in
+   a scratch deck with a short sleep. 0.2 pF and 0.4 pF pushed it the other way, to +39 and +110 mV.
+
+Step at sleep entry
+   In the cycle testbench VOUT steps from 1.200 V to about 1.242 V when the macro goes to sleep, and the
+   loop pulls it back to 1.2 V after the next EN. The wake-kick figure counts that return, so it read
+   43 and 51.7 mV at tt (cycle testbench) while the wake itself left the band between the held value and
+   the target by only 3.5 mV.
 
 Level shifters
 --------------
@@ -67,6 +99,58 @@ Time reversal behind the Icarus bridge
    where EN rises 1 ns before a clock edge. The corners of the EN ramp fell on the clock's 50% point, and
    ngspice stepped back 13 fs after the bridge had moved on. Pin edges are now 3 ns, centred on their
    time, so no corner of a pin ramp falls on a corner or a 50% point of the clock.
+
+Startup testbench drove the references ahead of AVDD
+   The testbench held VCM at 1.6 V and VTGT at 1.2 V from the first time point while AVDD was at 0 V.
+   The unpowered S_s and S_tgt PMOS and their drain junctions fed AVDD (279 uA at sf) and charged fs, ms
+   and VG. At ff, 3.0 V, 0 C the second run then found no initial point, and at sf, 3.6 V, 0 C the time
+   step collapsed as the DVDD detector switched over. The references now ramp with AVDD, the integration
+   notes forbid driving them above AVDD, and the start-up measurement fails a record that ends before its
+   run.
+
+Guard loop cannot be broken at a port
+   mg2's gate and drain both sit on VG inside javal_buffer, so half of the guard loop stays closed around
+   any port between the blocks. A double injection at gdrain read −0.04 dB at DC and never crossed 0 dB.
+   The stability testbench now takes the loop gain from the follower's closed-loop response VG/fs
+   (T = H/(1 − H)). A break at mg2's gate in a scratch copy of the cell agreed within 0.1 degrees with
+   the guard closed and read 2 to 2.5 degrees lower in sampling.
+
+Layout
+------
+
+These were seen in the kit's KLayout DRC and in Magic's extraction of the core, run through
+``signoff run signoff/javal_core.toml --only drc,lvs,pex`` while the core was drawn.
+
+Gate contact too close
+   The kit's Magic generator places the poly contact of a 0.3 um by 0.45 um sg13_hv device so that its
+   Metal1 comes 0.168 um from the drain contact's. KLayout flagged 128 M1.b errors that Magic's own DRC
+   does not see. ``gate_to_polycont 0.26`` moves the contact 40 nm out and clears them.
+
+Well around the n-tap
+   The generator's PMOS well is only 1.24 um taller than the device, which left the painted hvntap beside
+   it short of its 0.62 um enclosure (NW.e1). The well is now drawn at least 2 um tall.
+
+Metal1 shield slits
+   One Metal1 shield plate under the 163 um by 95 um array failed Slt.c, because Metal1 wider than 30 um
+   needs slits. It is four strips on two spines now.
+
+fb beside VG
+   In the first track order fb's Metal3 track ran beside VG's, giving 4.4 fF from fb to VG against
+   0.55 fF on fs, and VG moves when the guard follower sleeps. Grounded tracks on both sides of fs and fb
+   brought it to 0.012 and 0.002 fF.
+
+mt beside po
+   mt's track ran 1.6 um from po's for about 60 um (5.8 fF), and po moves at the hold edge. mt now runs
+   between the static rails, at 0.5 fF.
+
+Droop on the extracted core
+   The droop testbench reads 0.032 mV/ms at tt and 70 C on the extracted core against 0.0066 mV/ms on
+   the schematic in the same run. Removing all wiring capacitance, the cfb coupling or the fs and fb
+   wiring from the extracted netlist changed it by less than 15%, and so did the schematic's junction
+   areas on the extracted devices and a tighter reltol, while the schematic with the pairs split into
+   halves stayed at 0.0066. The figure is the small remainder after the fs and fb drifts cancel, and the
+   cause is not found. It is 16 times inside the row and 3 times inside the stretch row, so no change was
+   made.
 
 Sequencer
 ---------

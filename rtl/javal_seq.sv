@@ -117,6 +117,7 @@ module javal_seq (
                             count     <= 7'd1;
                             bias_hold <= 1'b1;
                             buf_hold  <= 1'b1;
+                            read_hold <= 1'b1;
                         end
 
                     // The enables are held before done falls, so bias_on and buf_on cannot glitch,
@@ -192,11 +193,12 @@ module javal_seq (
         end
 
     // WAKE GATES
-    // No clock edge lies between the EN pin and the analog enables or S_read. READY falls with
-    // the pin as well, because S_read has already opened and VOUT is no longer held.
+    // No clock edge lies between the EN pin and the analog enables or S_read on wake. On sleep
+    // S_read opens on the clock that drops the enables. Opened at the pin, it leaves the buffer
+    // open loop until then, integrating its own charge injection onto VOUT (30 to 60 mV).
     assign bias_on = (EN && done) || bias_hold;
     assign buf_on  = (EN && done) || buf_hold;
-    assign read    = EN && (done || read_hold);
+    assign read    = (EN && done) || read_hold;
     assign ready   = EN && ready_hold;
 
 endmodule

@@ -102,13 +102,14 @@ module tb_javal_seq;
         EN = 1'b0;
         en_fell = $realtime;
         #0.01;
-        check(!read && !ready, $sformatf("%s: read and READY fall with EN", what));
-        check(bias_on && buf_on && guard, $sformatf("%s: enables and guard held at the EN edge", what));
+        check(!ready, $sformatf("%s: READY falls with EN", what));
+        check(bias_on && buf_on && guard && read, $sformatf("%s: enables, guard and read held at the EN edge", what));
         wait (!bias_on);
         #0.01;
         check_time(fell[GUARD] - en_fell, 500.0, 750.0, $sformatf("%s: EN to guard open", what));
         check_time(fell[BIAS] - fell[GUARD], PERIOD, PERIOD, $sformatf("%s: guard open to bias off", what));
         check(fell[BUF] == fell[BIAS], $sformatf("%s: buf_on falls with bias_on", what));
+        check(fell[READ] == fell[BIAS], $sformatf("%s: read opens with bias_on", what));
         check(!ready && !read && !samp && !tgt && trim_apply, $sformatf("%s: switches at rest", what));
     endtask
 
@@ -237,7 +238,7 @@ module tb_javal_seq;
         #8000;
         EN = 1'b0;
         #0.01;
-        check(!read && !ready, "abort: read and READY fall with EN");
+        check(!ready, "abort: READY falls with EN");
         #1000;
         check_rest("abort");
         check(dut.done === 1'b0, "abort: done clear");
