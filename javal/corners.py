@@ -3,6 +3,7 @@
 The table is made from the spec/values.csv and spec/table.md that each `signoff sim` leaves.
 """
 
+import concurrent.futures
 import csv
 import subprocess
 import sys
@@ -40,7 +41,7 @@ def run(corner, benches, cores):
     return out / "spec"
 
 
-def results(spec, known, netlists):
+def results(spec, known):
     """(row, value, status) for every row that the run judged; a row without a value keeps its status alone."""
     values = {}
     table = spec / "values.csv"
@@ -48,7 +49,6 @@ def results(spec, known, netlists):
         with open(table) as handle:
             for line in csv.DictReader(handle):
                 values.setdefault(line["row"], []).append(line["value"])
-                netlists.add(line["netlist"])
     judged = []
     markdown = spec / "table.md"
     lines = markdown.read_text().splitlines()[2:] if markdown.is_file() else []
@@ -67,20 +67,21 @@ def rst(table):
     return "\n".join(lines + [rule])
 
 
-def main(cores):
+def main(workers):
+    """Runs the cases side by side, each on two cores."""
     known = rows()
     limits = {name: (limit, unit) for name, limit, unit in known.values()}
     table = [["Corner", "Row", "Limit", "Value", "Status"]]
-    netlists = set()
-    for corner, benches in CASES:
-        judged = results(run(corner, benches, cores), known, netlists)
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        folders = list(pool.map(lambda case: run(*case, 2), CASES))
+    for (corner, benches), spec in zip(CASES, folders):
+        judged = results(spec, known)
         if not judged:
             table.append([corner, "(no row judged)", "", "", f"see build/corners/{corner}.log"])
         for name, value, status in judged:
             limit, unit = limits.get(name, ("", ""))
             table.append([corner, name, f"{limit} {unit}".strip(), value, status])
-    text = HEAD.format(netlists=" and ".join(sorted(netlists)) or "no netlist")
-    (ROOT / "doc" / "corners.rst").write_text(text + "\n" + rst(table) + "\n")
+    (ROOT / "doc" / "corners.rst").write_text(HEAD + "\n" + rst(table) + "\n")
 
 
 HEAD = """Crossed corners and VREF range
@@ -88,7 +89,8 @@ HEAD = """Crossed corners and VREF range
 
 This file is written by ``make corners`` (javal/corners.py), which runs ``signoff sim benches/crossed.toml``
 once for each corner below and tabulates the values and statuses that signoff leaves in each run's
-spec folder. It is not part of CI. The netlists were: {netlists}. Each crossed corner runs the start-up,
+spec folder. It is not part of CI. javal_core is simulated as its extraction and the other three blocks as
+schematics, a mix that signoff reports as "met on the schematic". Each crossed corner runs the start-up,
 stability, wake, trim transfer and droop testbenches. The VREF corners run the trim testbench with VCM at
 VREF + 0.4 V. A row at a VREF corner is still judged against its limit at 1.2 V, so a status there is read
 as a figure, not as a verdict.
@@ -96,4 +98,4 @@ as a figure, not as a verdict.
 
 
 if __name__ == "__main__":
-    main(int(sys.argv[1]) if len(sys.argv) > 1 else 6)
+    main(int(sys.argv[1]) if len(sys.argv) > 1 else 4)
