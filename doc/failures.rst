@@ -115,6 +115,31 @@ Guard loop cannot be broken at a port
    (T = H/(1 − H)). A break at mg2's gate in a scratch copy of the cell agreed within 0.1 degrees with
    the guard closed and read 2 to 2.5 degrees lower in sampling.
 
+Wall-clock limit in the command testbenches
+   The command testbenches stopped any ngspice run after 20 minutes of wall time. With sixteen runs on
+   eight cores, the cycle runs at sf and fs passed that limit and failed on it alone. The limit is gone,
+   and signoff's own time-out for each testbench ends a run that hangs.
+
+Sequencer
+---------
+
+Clock gate lost in synthesis
+   ``read_slang --keep-hierarchy`` renamed the clock-gate module, so the mapping onto ``sg13g2_lgcp_1``
+   did nothing and a plain latch and AND gate were synthesised. The module is now read as a black box
+   (``--blackboxed-module javal_clock_gate``) and mapped by ``flow/clock_gate_map.v``.
+
+Capture-order test on the gate netlist
+   The testbench forced the first EN synchroniser flop to set the capture order. That works on the RTL,
+   but on the gate netlist the net returns to the flop's output on release. The testbench now holds the
+   EN pin across the clock edge that it straddles, which both views follow.
+
+Gate netlist through a whole refresh
+   The synthesised sequencer is about 3400 transistors. Clocked through a whole refresh beside the macro
+   it simulated about 1.3 us a CPU minute and stopped with "timestep too small" at clock edges where
+   its flops changed state. The supply testbench now simulates the gate netlist through reset, EN and
+   16 clocks of its gated idle, which is the state it is in while the macro is awake, and drives the
+   macro's phase inputs from bench sources.
+
 Layout
 ------
 
@@ -149,25 +174,5 @@ Droop on the extracted core
    wiring from the extracted netlist changed it by less than 15%, and so did the schematic's junction
    areas on the extracted devices and a tighter reltol, while the schematic with the pairs split into
    halves stayed at 0.0066. The figure is the small remainder after the fs and fb drifts cancel, and the
-   cause is not found. It is 16 times inside the row and 3 times inside the stretch row, so no change was
-   made.
-
-Sequencer
----------
-
-Clock gate lost in synthesis
-   ``read_slang --keep-hierarchy`` renamed the clock-gate module, so the mapping onto ``sg13g2_lgcp_1``
-   did nothing and a plain latch and AND gate were synthesised. The module is now read as a black box
-   (``--blackboxed-module javal_clock_gate``) and mapped by ``flow/clock_gate_map.v``.
-
-Capture-order test on the gate netlist
-   The testbench forced the first EN synchroniser flop to set the capture order. That works on the RTL,
-   but on the gate netlist the net returns to the flop's output on release. The testbench now holds the
-   EN pin across the clock edge that it straddles, which both views follow.
-
-Gate netlist through a whole refresh
-   The synthesised sequencer is about 3400 transistors. Clocked through a whole refresh beside the macro
-   it simulated about 1.3 us a CPU minute and stopped with "timestep too small" at clock edges where
-   its flops changed state. The supply testbench now simulates the gate netlist through reset, EN and
-   16 clocks of its gated idle, which is the state it is in while the macro is awake, and drives the
-   macro's phase inputs from bench sources.
+   cause is not found. At its worst corner (slow_cold, 0.077 mV/ms) it is still 6 times inside the row
+   and inside the stretch row, so no change was made.

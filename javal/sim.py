@@ -56,15 +56,16 @@ def cosim_link(folder):
     return link
 
 
-def run(deck, name, folder, minutes=20):
-    """Write and run one deck, and return the log's text. Any error, failed measure or time-out raises."""
+def run(deck, name, folder):
+    """Write and run one deck, and return the log's text. Any error or failed measure raises.
+
+    No wall-clock limit is set here: the bench's own time-out in signoff ends a hung run, and a limit in
+    seconds would fail a sound run on a loaded machine.
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode:
