@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification, the plan and the
 locked rows. Their nine findings are kept below with the fix taken and the run that covers each. A second
 review of the plan added four cases on the sequencer and the trim array. Unless a line says otherwise, a
-figure comes from the ``signoff run signoff/javal.toml`` that ``.ci/run`` made in a clean clone, and
-"(droop, fast_hot)" names the testbench and the corner. Every figure here is from the schematic
-(transistors with estimated wire loads and estimated cap_cmim bottom plates); no layout has been
-extracted yet.
+figure in the first two tables comes from the ``signoff run signoff/javal.toml`` that ``.ci/run`` made in
+a clean clone when the macro first landed, on the schematic (transistors with estimated wire loads and
+estimated cap_cmim bottom plates), and "(droop, fast_hot)" names the testbench and the corner. The last
+two tables give figures from the extracted core.
 
 First review
 ------------
@@ -30,7 +30,8 @@ First review
        before the follower turns off, so the middle nodes keep VG through sleep at no current. CS is made
        equal to CF plus the Cc path, so equal leakage on fs and fb cancels in VOUT.
      - droop bench at 70 C, every corner, VOUT floating and pulled to AVSS, middle nodes printed
-     - 0.0125 mV/ms at fast_hot and 70 C with VOUT pulled to AVSS; the middle nodes stay within 4.4 mV of fs (droop, fast_hot)
+     - 0.0125 mV/ms at fast_hot and 70 C with VOUT pulled to AVSS; the middle nodes stay within 4.4
+       mV of fs (droop, fast_hot)
    * - R2
      - fb − fs is not the held output: matched leakage reads 1.2 mV/ms while VOUT does not move.
      - high
@@ -38,14 +39,16 @@ First review
        1.1 ms long, per ms. fb − fs is printed as a diagnostic only.
      - droop bench; tests/test_post.py (matched shift reads 0, known drift read with its sign in both
        orders)
-     - matched leakage reads 0 and known drifts read with their sign (tests/test_post.py); fb − fs is −100 mV while the output moves 0.0125 mV/ms (droop, fast_hot)
+     - matched leakage reads 0 and known drifts read with their sign (tests/test_post.py); fb − fs is
+       −100 mV while the output moves 0.0125 mV/ms (droop, fast_hot)
    * - R3
      - A 6 uA output stage gives at most 55 degrees at 50 pF, about 42 degrees with a high bias at fast_hot.
      - high
      - Output stage quiescent 10 uA, an extra Miller capacitor during sampling, rppd in the bias, margin
        budgeted at fast_hot and 50 pF.
      - stability bench, read and sampling loops, 0, 20 and 50 pF, every corner, with S_b as transistors
-     - 66.9 degrees, read loop at fast_hot and 50 pF; sampling loop at least 71.7 degrees (stability, every corner)
+     - 66.9 degrees, read loop at fast_hot and 50 pF; sampling loop at least 71.7 degrees (stability,
+       every corner)
    * - R4
      - A weak-inversion input pair cannot slew 1 V/us at a 600 kHz loop bandwidth: 5.7 us wake.
      - high
@@ -58,14 +61,16 @@ First review
      - bias_on, buf_on and read follow EN through gates once a refresh has completed; budget lines for EN
        to the enables and for the wake residual.
      - cycle bench, EN 1 ns after and 1 ns before a clock edge, both printed
-     - READY 4.75 us after an EN edge 1 ns after a clock edge and 4.50 us after one 1 ns before; errors 5 us after EN of 0.013 and 0.011 mV (cycle, tt)
+     - READY 4.75 us after an EN edge 1 ns after a clock edge and 4.50 us after one 1 ns before;
+       errors 5 us after EN of 0.013 and 0.011 mV (cycle, tt)
    * - R6
      - With AVDD up and DVDD at 0 V every cross-coupled shifter ends where mismatch puts it.
      - medium
      - Each shifter rests in its off state while DVDD is absent. RST_N is held low until both supplies are
        in range (a stated requirement of the macro).
      - startup bench, AVDD ramped with DVDD at 0 V, every shifted control and the AVDD current printed
-     - no shifted control away from its off state and 0.03 to 2.0 nA from AVDD with DVDD at 0 V, at every corner (startup)
+     - no shifted control away from its off state and 0.03 to 2.0 nA from AVDD with DVDD at 0 V, at
+       every corner (startup)
    * - R7
      - Sampled noise on fb was taken as kT/CF; it is the buffer's integrated output noise, about 76 uV rms.
      - medium
@@ -133,3 +138,151 @@ Second review
      - A detected REFRESH edge stays pending for two clocks, so an EN captured a clock later still takes it.
      - Icarus testbench, both capture orders
      - no failure; the edge is taken in both orders (logic)
+
+Review of the landed macro and of the changed plan
+--------------------------------------------------
+
+The macro as first landed was reviewed from its netlists, testbenches and waveforms, with ``.ci/run``
+rerun in a clean clone and some testbenches run at corners outside the locked three (L1 to L5). A
+review of the changed plan (core layout, wake order and model) found C1 to C5; C3 and C4 concern the
+model, which is not built yet, and are kept for it. Figures marked extracted come from the core as
+drawn by ``layout/javal_core.tcl`` and extracted by signoff, with the other three blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - L1
+     - The trim array was never exercised. Every corner and every mismatch sample chose code 16, so a
+       wrong step, a swapped bit order or a dead plate switch passed every row.
+     - high
+     - A transfer testbench programs codes 0, 15, 16, 17 and 31 at the corner, with rows for the step
+       (0.25 mV within 5%), both ends (−16 and +15 steps within half a step) and monotonic codes. An
+       offset testbench runs the production trim against targets 3 mV above and below VTGT, with its
+       own row (0.2 mV). Where the first code lands 4 or more codes from 16, the procedure measures the
+       step from its two reads and computes the code again.
+     - transfer and offset testbenches at every corner; tests/test_procedure.py and
+       tests/test_transfer.py; planted fault ``drive_trim_bits_swapped`` (trim_monotonic)
+     - step 0.2482 to 0.2486 mV, ends −15.87 to −15.89 and +15.11 to +15.13 steps, no code out of
+       order; offset residual at most 0.062 mV with codes 28 and 4 (transfer, offset, every corner,
+       extracted); the planted fault reads one code out of order and ends at −8 and +23 steps
+       (transfer, tt, run once outside CI)
+   * - L2
+     - A 0.7 V kick on VOUT at every wake: the output stage conducted before the folded cascode and its
+       class-AB control carried current.
+     - medium
+     - The bias start-up moves charge from pb into nb through a long device, so both mirror rails rise
+       together with no overshoot, and 0.15 pF on gn balances the output gate charges (see C1).
+     - cycle testbench, ``wake_kick_mv`` at every corner; 0 and 50 pF once in a scratch deck
+     - wake_kick 4.0, 6.4 and 29.9 mV at tt, slow_cold and fast_hot, against 688 mV at tt before
+       (cycle, extracted); 35.1 mV at 0 pF and 13.8 mV at 50 pF at tt (scratch deck with the earlier
+       sleep order, schematic, run once). At fast_hot most of it is the leakage of mpo lifting the
+       floating VOUT by about 30 mV over 1 ms.
+   * - L3
+     - The startup testbench did not simulate at sf, 3.6 V, 0 C (timestep too small) and at ff,
+       3.0 V, 0 C (no initial point).
+     - medium
+     - The cause was the testbench, which drove VCM and VTGT while AVDD was at 0 V and powered the macro
+       through the switch PMOS junctions. The references now ramp with AVDD, the integration notes
+       forbid driving them above AVDD, and the start-up measurement fails a cut-off record.
+     - startup testbench at every corner and at the crossed corners (doc/corners.rst);
+       tests/test_post.py
+     - bias start 0.20 to 0.25 us, no control away from its off state (startup, every corner,
+       extracted); 0.19 to 0.25 us at the eight crossed corners (doc/corners.rst)
+   * - L4
+     - cfb floats in sleep, so the inner S_b devices see fb − fs across them while the guard holds only
+       the middle node.
+     - low
+     - No change. The figure is recorded from the extracted core.
+     - droop testbench, ``fb_minus_fs_*_mv``
+     - fb − fs at the end of a 1.1 ms sleep at 70 C: +15 to +29 mV floating, −107 to −150 mV pulled
+       (droop, every corner, extracted); the droop itself is at most 0.077 mV/ms
+   * - L5
+     - The guard follower's stability was not shown.
+     - medium
+     - The stability testbench takes the guard loop gain from the follower's closed-loop response in
+       both states (guard closed and open), because no port carries the whole loop. Row
+       guard_phase_margin, at least 55 degrees.
+     - stability testbench at every corner and load
+     - 88.1 to 89.2 degrees, worst at fast_hot and 50 pF (stability, every corner, extracted)
+   * - C1
+     - Holding the output gates at the rails and releasing them keeps the kick: the overdriven
+       class-AB pair moves the charge of one gate onto the other.
+     - high
+     - The output gates still park at the rails in sleep. The bias now starts without overshoot and
+       0.15 pF on gn balances the gate charges, so both gates reach their quiescent levels together and
+       the loop takes over an output that its load held. Holding the buffer off until the bias settled
+       and a soft-started class-AB bias were tried and failed (doc/failures.rst).
+     - cycle testbench, ``wake_kick_mv``
+     - as L2
+   * - C2
+     - The trim-range row as first worded sat on its limit, and the floorplan showed a one-unit offset
+       plate.
+     - medium
+     - Rows for the step within 5% and the ends within half a step, the offset plate is 16 units, and
+       the procedure measures the step far from code 16.
+     - transfer and offset testbenches
+     - as L1
+   * - C5
+     - The core's analog configuration could not run its droop deck, which includes the whole macro,
+       and under a layout fault the probes would miss their nets.
+     - low
+     - signoff/javal_core.toml lists the other three leaf cells with no layout, and the layout labels
+       fs, fb, cfb, t, ms, mb and mt on metal in the top cell. signoff's kind analog still fails the row
+       as met on the schematic, because those three cells stay schematic; that is listed in
+       signoff/pending as a tool item.
+     - droop row of signoff/javal_core.toml; planted fault ``layout_guard_on_vout`` (LVS)
+     - DRC clean, LVS matched, droop 0.030 to 0.077 mV/ms on the extraction
+       (signoff/javal_core.toml); the layout fault fails LVS
+
+Changes made while the findings were fixed
+------------------------------------------
+
+Two changes of the plan came out of the work on L2. They were reviewed apart from the work that made
+them, from the specification, the plan and the changed netlists and RTL, with sequences worked by hand
+and in the Icarus testbench (EN edges at every clock phase, short EN pulses both ways, EN falling in a
+wake, in sampling and in the settling time, a refresh from the awake state, start-up from enable and
+from a supply ramp at the slow and fast corners). The review showed no fault. It left one case open:
+the gate-charge balance of W2 is steep (0.15 pF gave a 15.6 mV kick, 0.2 pF gave +39 mV), so the wake
+kick was run once at the sf and fs crossings as well: 18.5 mV at sf, 3.6 V, 0 C and 21.9 mV at fs,
+3.0 V, 70 C, with cycle errors of 0.058 and 0.080 mV (``signoff sim benches/crossed.toml cycle
+--corner sf_cold_high``, and ``fs_hot_low``, extracted, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - W1
+     - S_read opened at the EN pin, while the enables dropped only after the EN synchroniser and two
+       clocks. For 0.75 to 1 us the buffer ran with its loop open and integrated the charge that S_read
+       puts on cfb (fb moves 7 to 13 mV), so VOUT stepped 28 to 57 mV above its target at sleep entry,
+       and the loop pulled it back after the next wake (wake_kick 86 mV at fast_hot on the extracted
+       core, cycle testbench).
+     - high
+     - The sequencer opens S_read with the enables, one clock after the guards. The plan's sleep order
+       (guards and S_read first, enables a clock later) changes to guards first, then S_read and the
+       enables together. The droop and supply testbenches drive read in the same order.
+     - logic testbench (read falls with bias_on at every sleep); cycle testbench ``wake_kick_mv``
+     - step at sleep entry −2.8 to −3.8 mV against +16 to +44 mV before (scratch deck, three corners,
+       run once); wake_kick 29.9 mV at fast_hot against 86.3 mV before (cycle, extracted)
+   * - W2
+     - The bias start-up pulled pb towards AVSS, which overdrove every PMOS mirror of the buffer at
+       wake.
+     - medium
+     - The start-up device is long (0.3 um by 10 um) and moves charge from pb into nb, so both mirror
+       rails rise together. The wake slews at the fold current and takes longer (3.06 us at
+       slow_cold against 1.60 us before).
+     - startup testbench (bias start), wake testbench
+     - bias start 0.20 to 0.25 us, wake 1.65 to 3.06 us (startup, wake, every corner, extracted)
