@@ -145,7 +145,7 @@ Review of the landed macro and of the changed plan
 The macro as first landed was reviewed from its netlists, testbenches and waveforms, with ``.ci/run``
 rerun in a clean clone and some testbenches run at corners outside the locked three (L1 to L5). A
 review of the changed plan (core layout, wake order and model) found C1 to C5; C3 and C4 concern the
-model, which is not built yet, and are kept for it. Figures marked extracted come from the core as
+model, which is not built yet, and stay open until it is. Figures marked extracted come from the core as
 drawn by ``layout/javal_core.tcl`` and extracted by signoff, with the other three blocks as schematics.
 
 .. list-table::
@@ -229,6 +229,23 @@ drawn by ``layout/javal_core.tcl`` and extracted by signoff, with the other thre
        the procedure measures the step far from code 16.
      - transfer and offset testbenches
      - as L1
+   * - C3
+     - The model's wake left out intervals that the transistors have (EN to the shifted enables, the
+       hold-off of the cascode and output gates), and a slew rate read from the wake record would make
+       the comparison circular.
+     - medium
+     - Open: the model is not built yet. Each interval is to come from its own block run, and no
+       parameter from the transistor wake that the model is compared with.
+     - model testbench, not built yet (signoff/pending: model, javal:spec:model_wake)
+     - none yet
+   * - C4
+     - The model's droop cannot be built from node leakage, because the output droop is the small
+       remainder after fs and fb cancel.
+     - medium
+     - Open: the model is not built yet. Its droop is to be referred to the output from a short and a
+       long sleep, as the droop testbench does, with node leakages as diagnostics only.
+     - model testbench, not built yet (signoff/pending: model)
+     - none yet
    * - C5
      - The core's analog configuration could not run its droop deck, which includes the whole macro,
        and under a layout fault the probes would miss their nets.

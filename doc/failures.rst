@@ -63,7 +63,12 @@ Step at sleep entry
    In the cycle testbench VOUT steps from 1.200 V to about 1.242 V when the macro goes to sleep, and the
    loop pulls it back to 1.2 V after the next EN. The wake-kick figure counts that return, so it read
    43 and 51.7 mV at tt (cycle testbench) while the wake itself left the band between the held value and
-   the target by only 3.5 mV.
+   the target by only 3.5 mV. The sequencer opened S_read at the EN pin but dropped the enables only
+   after the EN synchroniser and two clocks, so for 0.75 to 1 us the buffer ran open loop and integrated
+   the charge that S_read puts on cfb (fb moved 7 to 13 mV). A scratch deck that dropped the enables
+   250 ns after S_read had shown only 15 mV, because it did not follow the sequencer's timing. S_read
+   now opens with the enables, and the step at sleep entry is −2.8 to −3.8 mV (scratch deck with the
+   sequencer's timing, three corners).
 
 Level shifters
 --------------

@@ -60,9 +60,9 @@ model and flow rows, which are not built yet.
 At the typical corner the macro draws 16.1 uA awake and 0.43 nA from AVDD asleep at 70 C. It
 wakes to within 0.5 mV in 2.25 us, and its held error after trim is 0.0145 mV. The 0.1 to 10 Hz
 noise misses its stretch goal, because the flicker noise of the thick-oxide input pair dominates. The
-noise sampled onto fb in a refresh is 99 uV rms at tt on the schematic (noise testbench,
-`sampled_uv_rms`), above the plan's budget of 80 uV rms; it is random from refresh to refresh and no
-transient shows it.
+noise sampled onto fb in a refresh was 99 uV rms at tt on the schematic with estimated parasitics
+(noise testbench, `sampled_uv_rms`, in the CI run of the first landing), above the plan's budget of
+80 uV rms; it is random from refresh to refresh and no transient shows it.
 
 Stretch rows are printed by `signoff run` and gate nothing. The figures that are not met yet, and the
 parts that are not built yet, are listed in `signoff/pending` with their reasons.
@@ -132,7 +132,8 @@ to −0.0145 mV on the extraction at tt (trim testbench).
 | guard_h, tgt_h/hb, read_h/hb, apply_h/hb, sel0 to sel4 | 0 | 0 | 0 |
 
 The trim step on the extraction is 0.248 mV. The step from code 15 to 16 reads 0.19 mV against 0.25 mV
-elsewhere, so the ends land at −15.9 and +15.1 steps from code 16, inside their rows.
+elsewhere, so the ends land at −15.9 and +15.1 steps from code 16, inside their rows (transfer
+testbench at tt, the CI run above, `step_15_16_mv`).
 
 ## Integration
 
@@ -161,9 +162,12 @@ elsewhere, so the ends land at −15.9 and +15.1 steps from code 16, inside thei
   and a reference driven ahead of AVDD powers the macro through those junctions and charges the storage
   nodes. VCM and VTGT may be removed in sleep.
 - VREF may be set from 0.8 to 2.0 V with VCM at VREF + 0.4 V. The trim step scales with VREF (0.17 mV at
-  0.8 V, 0.43 mV at 2.0 V), and the production procedure scales its designed step the same way.
+  0.8 V, 0.43 mV at 2.0 V, transfer testbench at slow_cold and fast_hot on the schematic core, run once
+  outside CI), and the production procedure scales its designed step the same way. The held error after
+  trim over that range is in doc/corners.rst.
 - VOUT is undriven in sleep. At fast_hot the leakage of the output PMOS lifts a floating 20 pF load by
-  about 30 mV over 1 ms, and the loop pulls it back after EN, before READY rises.
+  about 30 mV over 1 ms, and the loop pulls it back after EN, before READY rises (cycle testbench at
+  fast_hot on the extracted core, the wake-kick row above).
 - The trim code is found once in production by `javal.procedure` and tied at TRIM. Where the first code
   lands 4 or more codes from 16, the procedure measures the step from its two reads and programs a third
   time.
