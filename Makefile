@@ -3,7 +3,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ      := build/seq
 RTL      := rtl/javal_seq.sv
 
-.PHONY: all cosim gates logic logic_gates cycle layout layout_png test corners clean
+.PHONY: all cosim gates logic logic_gates cycle layout layout_png flow plots records test corners clean
 
 all: cosim gates layout
 
@@ -55,6 +55,31 @@ layout_png: layout
 	signoff extract signoff/javal_core.toml javal_core
 	klayout -zz -r layout/javal_core_png.py -rd gds=build/extracted/javal_core.gds -rd png=doc/javal_core_layout.png
 
+# SEQUENCER THROUGH THE STOCK OPENROAD FLOW
+flow:
+	flow/run_flow.sh build/flow
+
+# DATASHEET PLOTS
+# Each testbench runs at one corner into build/plots/BENCH_CORNER, where doc/plots.py reads its records.
+PLOT_RUNS := wake_tt wake_slow_cold wake_fast_hot droop_tt droop_slow_cold droop_fast_hot \
+	transfer_tt transfer_slow_cold transfer_fast_hot stability_tt noise_tt
+
+plots: cosim layout
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	for run in $(PLOT_RUNS); do \
+		bench=$${run%%_*}; corner=$${run#*_}; \
+		signoff sim signoff/javal.toml $$bench --corner $$corner -j 2 --out build/plots/$$run || exit 1; \
+	done
+	python3 doc/plots.py
+
+# DUTY-CYCLED RECORDS FROM THE MODEL
+# doc/records.rst is generated here from the model testbench at the three corners.
+records: cosim layout
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/javal.toml model --corner $$corner -j 2 --out build/records/$$corner || exit 1; \
+	done
+	python3 -m javal.records build/records doc/records.rst
+
 # WHOLE CYCLE AT THE TYPICAL CORNER
 cycle: all
 	signoff sim signoff/javal.toml cycle --corner tt
@@ -73,4 +98,4 @@ corners: all
 	python3 -m javal.corners
 
 clean:
-	rm -rf $(SEQ) build/layout build/corners
+	rm -rf $(SEQ) build/layout build/corners build/flow build/plots build/records

@@ -105,6 +105,7 @@ meas ac samp_pm_deg find ph_s at=samp_ugf_hz
 meas ac read_gain_1k_db find db_r at=1k
 let worst = min(read_pm_deg, samp_pm_deg)
 echo "phase_margin_deg = $&worst"
+wrdata loop_gain.txt mag_r ph_r mag_s ph_s
 
 * GUARD FOLLOWER
 * mg2's gate and drain both sit on VG inside javal_buffer, so no port between the blocks carries the

@@ -26,13 +26,20 @@ def logic_high():
         raise measure.MeasureError("SIGNOFF_DVDD is not set") from None
 
 
+def wake_settle(times, vout, en_pin, high):
+    """Time from the EN edge until the output stays within 0.5 mV of its mean over the record's last 1 us."""
+    en = measure.crossing(times, en_pin, high / 2, after=40e-6)
+    final = measure.mean(times, vout, times[-1] - 1e-6, times[-1])
+    return measure.settle_time(times, vout, final, SETTLE_BAND, en, times[-1])
+
+
 def wake(folder):
     """Settling from the EN edge to within 0.5 mV of the settled output, and the 20 to 80% slope."""
     times, columns = measure.read_table(folder / "wake.txt", ["VOUT", "EN"])
     vout = columns["VOUT"]
     en = measure.crossing(times, columns["EN"], logic_high() / 2, after=40e-6)
     final = measure.mean(times, vout, times[-1] - 1e-6, times[-1])
-    settle = measure.settle_time(times, vout, final, SETTLE_BAND, en, times[-1])
+    settle = wake_settle(times, vout, columns["EN"], logic_high())
     low = measure.crossing(times, vout, 0.2 * final, after=en)
     high = measure.crossing(times, vout, 0.8 * final, after=low)
     print(f"settle_us = {settle * 1e6:.4f}")

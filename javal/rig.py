@@ -90,6 +90,7 @@ class Stimulus:
     refresh: list = dataclasses.field(default_factory=list)
     clock: list = dataclasses.field(default_factory=list)  # (start, stop) of each clock burst
     reset_release: float = 1.5e-6  # supplies ramp up over the first microsecond
+    extra: list = dataclasses.field(default_factory=list)  # bench lines of the run's own
 
 
 def clock_sources(bursts):
@@ -121,10 +122,17 @@ def sequencer(stimulus, folder, logic_high):
     ]
 
 
-def deck(name, stimulus, code, vectors, record, production=False):
-    """The deck of one run. production holds 27 C and nominal supplies whatever the corner."""
+def probe(vector):
+    """A saved vector: a node name, or an expression such as i(vavdd) as it stands."""
+    return vector if "(" in vector else f"v({vector})"
+
+
+def deck(name, stimulus, code, vectors, record, production=False, temp=None):
+    """The deck of one run. production holds 27 C and nominal supplies whatever the corner; temp sets another temperature."""
     folder, header, netlist = sim.signoff_files()
-    corner = PRODUCTION if production else sim.corner_parameters()
+    corner = dict(PRODUCTION if production else sim.corner_parameters())
+    if temp is not None:
+        corner["temp"] = temp
     if stimulus.phases:
         drive = [sim.project_text(sim.ROOT / "benches" / "rig_phase.spice"), *phase_sources(stimulus.phases, corner["dvdd"])]
     else:
@@ -143,13 +151,14 @@ def deck(name, stimulus, code, vectors, record, production=False):
         *drive,
         "vvcm vcm_src 0 " + ramps([(0, VCM)] + list(stimulus.vcm)),
         "vvtgt vtgt_src 0 " + ramps([(0, VTGT)] + list(stimulus.vtgt)),
+        *stimulus.extra,
         # The run starts from zero as the chip powers up: the operating point of the whole macro with its
         # floating storage nodes does not converge reliably, and the power-up is the real start anyway.
         f".tran 1u {stimulus.stop:.12g} uic",
         ".control",
-        "save " + " ".join(f"v({vector})" for vector in vectors),
+        "save " + " ".join(probe(vector) for vector in vectors),
         "run",
-        f"wrdata {record} " + " ".join(f"v({vector})" for vector in vectors),
+        f"wrdata {record} " + " ".join(probe(vector) for vector in vectors),
         ".endc",
         ".end",
     ]

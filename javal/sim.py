@@ -1,5 +1,6 @@
 """ngspice runs for the command benches, inside the sign-off run folder."""
 
+import math
 import os
 import re
 import subprocess
@@ -54,6 +55,47 @@ def cosim_link(folder):
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM_MODEL)
     return link
+
+
+def plain_deck(name, corner, folder):
+    """A plain testbench of benches/ as a deck of its own: the corner's models, the cells' netlist, and the
+    testbench's includes taken from the project, as signoff builds it for a plain testbench."""
+    _, header, netlist = signoff_files()
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().split("\n")
+    kept = [lines[0],
+            "\n".join(line for line in header.read_text().split("\n")
+                      if not line.lower().startswith((".temp", ".param vdd=", ".param dvdd="))),
+            f'.include "{netlist}"',
+            f'.include "{os.path.expandvars(STDCELLS)}"',
+            f".param vdd={corner['vdd']} dvdd={corner['dvdd']}",
+            f".temp {corner['temp']}"]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = (ROOT / "benches" / words[1]).resolve()
+            text = project_text(included)
+            if included.name == "javal_seq_cosim.spice":
+                text = text.replace(str(COSIM_MODEL), f"./{cosim_link(folder).name}")
+            kept.append(text)
+        else:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def printed(log, names):
+    """Figures that a deck prints as 'name = number', in the order asked; a missing or garbled one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
+        if not match:
+            raise SimulationError(f"the log has no figure {name}")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise SimulationError(f"{name} reads '{match.group(1)}', not a number") from None
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"{name} reads {found[name]}")
+    return found
 
 
 def run(deck, name, folder):
