@@ -10,7 +10,7 @@ module tb_javal_seq;
     wire  bias_on, buf_on, samp, guard, tgt, trim_apply, read, ready;
     wire  [7:0] outs = {bias_on, buf_on, samp, guard, tgt, trim_apply, read, ready};
 
-    realtime phases [5];
+    realtime phases [7];
     string names [8];
 
     int failures = 0;
@@ -29,6 +29,7 @@ module tb_javal_seq;
     realtime rose [8];
     realtime fell [8];
     int rises [8];
+    int falls [8];
     int gated_edges = 0;
 
     for (genvar i = 0; i < 8; i++) begin : edges
@@ -36,10 +37,16 @@ module tb_javal_seq;
             rose[i] = $realtime;
             rises[i]++;
         end
-        always @(negedge outs[i]) fell[i] = $realtime;
+        always @(negedge outs[i]) begin
+            fell[i] = $realtime;
+            falls[i]++;
+        end
     end
 
     always @(posedge dut.gated_clock) gated_edges++;
+
+    int ready_hold_rises = 0;
+    always @(posedge dut.ready_hold) ready_hold_rises++;
 
     realtime refresh_sync_rose, en_sync_rose;
     always @(posedge dut.refresh_sync) refresh_sync_rose = $realtime;
@@ -88,6 +95,16 @@ module tb_javal_seq;
         check(rises[index] != count_before, $sformatf("%s: %s did not rise", what, names[index]));
     endtask
 
+    task automatic wait_fall(input int index, input realtime timeout, input string what);
+        int count_before;
+        realtime start;
+        count_before = falls[index];
+        start = $realtime;
+        while (falls[index] == count_before && $realtime - start < timeout)
+            #1;
+        check(falls[index] != count_before, $sformatf("%s: %s did not fall", what, names[index]));
+    endtask
+
     task automatic pulse_refresh(input realtime width);
         REFRESH = 1'b1;
         #(width);
@@ -124,8 +141,40 @@ module tb_javal_seq;
         wait_rise(READY, 6000.0, what);
         delay = rose[READY] - en_rose;
         $display("wake, %-34s EN to READY %0.3f us", what, delay / 1000.0);
-        check_time(delay, 4500.0, 5000.0, $sformatf("%s: EN to READY", what));
+        check_time(delay, 4500.0, 4750.0, $sformatf("%s: EN to READY", what));
         check(rose[GUARD] == rose[READY], $sformatf("%s: guard closes with READY", what));
+    endtask
+
+    // Wake from sleep and drop EN the given number of clocks later, before READY. The sequencer
+    // must go to sleep from the wake count with guard left open and READY low, dropping the
+    // enables and read a clock after it sees EN low.
+    task automatic wake_abort_at(input int clocks, input realtime phase, input string what);
+        realtime en_fell;
+        int guard_rises, ready_rises, hold_rises;
+        after_edge(phase);
+        EN = 1'b1;
+        guard_rises = rises[GUARD];
+        ready_rises = rises[READY];
+        hold_rises = ready_hold_rises;
+        #0.01;
+        check(bias_on && buf_on && read, $sformatf("%s: bias_on, buf_on and read follow EN at once", what));
+        repeat (clocks) @(posedge CLK);
+        #(phase);
+        EN = 1'b0;
+        en_fell = $realtime;
+        #0.01;
+        check(bias_on && buf_on && read && !guard && !ready,
+              $sformatf("%s: enables and read held, guard open at the EN edge", what));
+        wait (!bias_on);
+        #0.01;
+        check_time(fell[BIAS] - en_fell, 3 * PERIOD, 4 * PERIOD, $sformatf("%s: EN to bias off", what));
+        check(fell[BUF] == fell[BIAS], $sformatf("%s: buf_on falls with bias_on", what));
+        check(fell[READ] == fell[BIAS], $sformatf("%s: read opens with bias_on", what));
+        check(rises[GUARD] == guard_rises, $sformatf("%s: guard stays open", what));
+        check(rises[READY] == ready_rises && ready_hold_rises == hold_rises,
+              $sformatf("%s: READY never rises", what));
+        check_rest(what);
+        check(dut.done === 1'b1, $sformatf("%s: still programmed", what));
     endtask
 
     // Runs a refresh and checks the sampling time, the hold edge and the settling time.
@@ -168,6 +217,78 @@ module tb_javal_seq;
               $sformatf("%s: held and ready", what));
     endtask
 
+    // Refresh from the awake state, aborted on the given clock after the hold edge (1 to 4 are the
+    // hold moves, 5 to 20 the settling count, -65 and -64 are START). Every output must return to
+    // rest on that clock with done clear, and READY must stay low until the next refresh completes.
+    task automatic refresh_abort_at(input int clocks, input realtime phase, input string what);
+        realtime hold_edge, en_fell;
+        int samp_rises, ready_rises, hold_rises, guard_rises, read_rises;
+        bit stayed_low;
+
+        samp_rises = rises[SAMP];
+        ready_rises = rises[READY];
+        hold_rises = ready_hold_rises;
+        guard_rises = rises[GUARD];
+        read_rises = rises[READ];
+
+        // REFRESH reaches the sequencer on the third clock, and samp closes two clocks later.
+        @(posedge CLK);
+        hold_edge = $realtime + 69 * PERIOD;
+        #40;
+        fork pulse_refresh(600.0); join_none
+
+        // Abort
+        // EN passes two synchroniser stages, so the sequencer makes two more moves after the pin.
+        repeat (66 + clocks) @(posedge CLK);
+        #(phase);
+        EN = 1'b0;
+        en_fell = $realtime;
+        #0.01;
+        check(bias_on && buf_on && !ready, $sformatf("%s: enables held, READY low at the EN edge", what));
+        wait_fall(BIAS, 2000.0, what);
+        #0.01;
+        check_time(fell[BIAS] - hold_edge, clocks * PERIOD, clocks * PERIOD, $sformatf("%s: hold edge to abort", what));
+        if (clocks > -64) begin
+            check(rises[SAMP] == samp_rises + 1, $sformatf("%s: one sampling phase", what));
+            check_time(hold_edge - rose[SAMP], 64 * PERIOD, 64 * PERIOD, $sformatf("%s: samp close to hold edge", what));
+        end else
+            check(rises[SAMP] == samp_rises, $sformatf("%s: samp stays open", what));
+        check_time(fell[BIAS] - en_fell, 500.0, 750.0, $sformatf("%s: EN to bias off", what));
+        check_rest($sformatf("%s: at the abort", what));
+        if (rises[GUARD] != guard_rises)
+            check(fell[GUARD] == fell[BIAS], $sformatf("%s: guard opens with bias_on", what));
+        if (rises[READ] != read_rises)
+            check(fell[READ] == fell[BIAS], $sformatf("%s: read opens with bias_on", what));
+        check(dut.done === 1'b0, $sformatf("%s: done clear", what));
+
+        #6000;
+        check_rest($sformatf("%s: after the abort", what));
+        check(dut.done === 1'b0, $sformatf("%s: done still clear", what));
+        check(rises[READY] == ready_rises && ready_hold_rises == hold_rises,
+              $sformatf("%s: READY never rises", what));
+        expect_quiet_clock(2000.0, $sformatf("%s: asleep", what));
+
+        // Wake without a refresh
+        after_edge(phase);
+        EN = 1'b1;
+        #0.01;
+        check(!bias_on && !buf_on && !read, $sformatf("%s: enables stay off on wake", what));
+        stayed_low = 1'b1;
+        repeat (40) begin
+            @(negedge CLK);
+            if (ready || read || bias_on || guard || dut.done) stayed_low = 1'b0;
+        end
+        check(stayed_low, $sformatf("%s: READY, read, bias_on, guard and done stay low on wake", what));
+
+        // Refresh, sleep and wake
+        refresh_checked($sformatf("%s, next refresh", what));
+        #2000;
+        sleep_at(110.0, $sformatf("%s, next sleep", what));
+        #2000;
+        wake_at(phase, $sformatf("%s, next wake", what));
+        #2000;
+    endtask
+
     task automatic expect_quiet_clock(input realtime window, input string what);
         int count_before;
         count_before = gated_edges;
@@ -182,7 +303,7 @@ module tb_javal_seq;
         int samp_rises;
         bit stayed_low;
 
-        phases = '{1.0, PERIOD - 1.0, 60.0, 125.0, 190.0};
+        phases = '{1.0, PERIOD - 1.0, 60.0, 125.0, 190.0, 0.01, PERIOD - 0.01};
         names = '{"ready", "read", "trim_apply", "tgt", "guard", "samp", "buf_on", "bias_on"};
 
         // Reset
@@ -211,12 +332,27 @@ module tb_javal_seq;
         // Sleep entry, then wake at several phases
         sleep_at(60.0, "sleep");
         expect_quiet_clock(5000.0, "asleep");
-        for (int k = 0; k < 5; k++) begin
-            wake_at(phases[k], $sformatf("EN %0.0f ns after CLK", phases[k]));
+        for (int k = 0; k < 7; k++) begin
+            wake_at(phases[k], $sformatf("EN %0g ns after CLK", phases[k]));
             #2000;
-            sleep_at(phases[(k + 2) % 5], $sformatf("sleep %0d", k));
+            sleep_at(phases[(k + 2) % 7], $sformatf("sleep %0d", k));
             #2000;
         end
+
+        // EN dropped during a wake, before READY
+        // The last two leave the wake count on the clock that would have raised READY.
+        wake_abort_at(3, 60.0, "wake abort, first count clock");
+        #2000;
+        wake_abort_at(8, 190.0, "wake abort, mid count");
+        #2000;
+        wake_abort_at(16, 1.0, "wake abort, last count clock early");
+        #2000;
+        wake_abort_at(16, PERIOD - 1.0, "wake abort, last count clock late");
+        expect_quiet_clock(5000.0, "asleep after wake abort");
+        wake_at(125.0, "EN 125 ns after CLK, after wake abort");
+        #2000;
+        sleep_at(60.0, "sleep after wake abort");
+        #2000;
 
         // Refresh from the awake state, with a second REFRESH ignored
         wake_at(30.0, "EN 30 ns after CLK, then REFRESH");
@@ -255,6 +391,20 @@ module tb_javal_seq;
         check(stayed_low, "wake after abort: READY, read, bias_on and done stay low");
 
         refresh_checked("refresh after abort");
+        #2000;
+
+        // EN dropped during START, the hold and the settling count
+        refresh_abort_at(-65, 90.0, "abort at the first start clock");
+        refresh_abort_at(-64, 200.0, "abort at samp close");
+        refresh_abort_at(0, 125.0, "abort at the hold edge");
+        refresh_abort_at(1, 1.0, "abort at guard close");
+        refresh_abort_at(2, 60.0, "abort at trim apply");
+        refresh_abort_at(3, 190.0, "abort at tgt open");
+        refresh_abort_at(4, PERIOD - 1.0, "abort at read close");
+        refresh_abort_at(5, 0.01, "abort at the first settling clock");
+        refresh_abort_at(12, 125.0, "abort mid settling");
+        refresh_abort_at(19, 60.0, "abort a clock before settling ends");
+        refresh_abort_at(20, PERIOD - 0.01, "abort at the last settling clock");
 
         // REFRESH 10 ns after EN, EN captured a clock before REFRESH
         sleep_at(100.0, "sleep before capture orders");
@@ -295,6 +445,38 @@ module tb_javal_seq;
         sleep_at(150.0, "sleep after same clock");
         #2000;
 
+        // REFRESH captured two clocks before EN
+        // A REFRESH edge synchronised while EN is low stays pending for two clocks. EN synchronised
+        // two clocks after it still starts the refresh, and three clocks after it finds the edge
+        // dropped and gives a plain wake.
+        samp_rises = rises[SAMP];
+        after_edge(20.0);
+        fork pulse_refresh(800.0); join_none
+        repeat (2) @(posedge CLK);
+        #20 EN = 1'b1;
+        wait_rise(SAMP, 2000.0, "pending two clocks");
+        check_time(en_sync_rose - refresh_sync_rose, 2 * PERIOD, 2 * PERIOD,
+                   "pending two clocks: EN synchronised after REFRESH");
+        check(rises[SAMP] == samp_rises + 1, "pending two clocks: refresh started");
+        wait_rise(READY, 25000.0, "pending two clocks");
+        sleep_at(40.0, "sleep after pending two clocks");
+        #2000;
+
+        // REFRESH captured three clocks before EN
+        samp_rises = rises[SAMP];
+        after_edge(20.0);
+        fork pulse_refresh(800.0); join_none
+        repeat (3) @(posedge CLK);
+        #20 EN = 1'b1;
+        en_rose = $realtime;
+        wait_rise(READY, 6000.0, "pending three clocks");
+        check_time(en_sync_rose - refresh_sync_rose, 3 * PERIOD, 3 * PERIOD,
+                   "pending three clocks: EN synchronised after REFRESH");
+        check(rises[SAMP] == samp_rises && !samp, "pending three clocks: REFRESH dropped");
+        check_time(rose[READY] - en_rose, 4500.0, 4750.0, "pending three clocks: plain wake");
+        sleep_at(110.0, "sleep after pending three clocks");
+        #2000;
+
         // REFRESH with EN low is ignored, also when EN rises 2 us later
         samp_rises = rises[SAMP];
         after_edge(50.0);
@@ -306,7 +488,7 @@ module tb_javal_seq;
         #3000;
         check(rises[SAMP] == samp_rises && !samp, "REFRESH with EN low: ignored");
         wait_rise(READY, 3000.0, "REFRESH with EN low");
-        check_time(rose[READY] - en_rose, 4500.0, 5000.0, "REFRESH with EN low: plain wake");
+        check_time(rose[READY] - en_rose, 4500.0, 4750.0, "REFRESH with EN low: plain wake");
 
         // Reset during a refresh
         after_edge(33.0);
