@@ -47,17 +47,21 @@ xcore_r AVDD 0 VCM_r VTGT_r VOUT_r VG_r samp_h_r samp_hb_r guard_h_r guard_hb_r 
 + tail_r dp_r dn_r gtail_r gdrain_r javal_core
 cl_r VOUT_r 0 20p
 
-* Bench-only paths for the held charge, as in the stability testbench; their corners lie near 30 Hz,
-* and the read loop here is used only for its closed-loop gain at 1 kHz.
-rfs_r xcore_r.fs VCM_r 1G
-rt_r xcore_r.t VG_r 1G
-rfb_r xcore_r.fb xcore_r.cfb 2G
-rfbt_r xcore_r.fb fbdc_r 2G
+* Bench-only paths for the held charge, as in the stability testbench; their corners lie near 30 Hz.
+* They are noiseless, so that the read loop gives the output noise from 1 kHz up.
+rfs_r xcore_r.fs VCM_r 1G noisy=0
+rt_r xcore_r.t VG_r 1G noisy=0
+rfb_r xcore_r.fb xcore_r.cfb 2G noisy=0
+rfbt_r xcore_r.fb fbdc_r 2G noisy=0
 vfbdc_r fbdc_r 0 2.0
 
 * test signal coupled onto fs
 vprobe_r probe_r 0 dc 0 ac 1
 cprobe_r probe_r xcore_r.fs 1p
+
+* Charge held by a refresh, read as VOUT will see it: the voltage across CF less the one on CS. fs
+* noise that the loop carries onto fb cancels here, as it does in the held output.
+bheld held_s 0 v=v(xcore_s.fb) - v(xcore_s.cfb) - v(xcore_s.fs)
 
 .control
 op
@@ -75,34 +79,68 @@ ac lin 1 1k 1k
 let beta_vec = abs(v(xcore_r.fs)/v(VOUT_r))
 set beta_read = "$&beta_vec"
 
-* output noise from 0.1 to 10 Hz, sampling loop
-noise v(VOUT_s) vcm_s dec 20 0.1 10
-set lf_v = "$&onoise_total"
+* Refresh interval: 1 ms asleep, the longest the datasheet allows, plus the 86-clock refresh at 4 MHz.
+let t_refresh = 1m + 86*250n
+set t_refresh = "$&t_refresh"
 
-* wideband noise frozen when S_b and S_s open
-* The charge held on fb is read as the voltage across CF. fb alone would also carry the S_tgt noise
-* that cfb passes through CF up to about 100 MHz, which moves no charge onto fb.
+* SAMPLED NOISE
+* Below half the refresh rate the buffer noise frozen on CF is taken out again by the same noise at
+* the next read, and the 0.1 to 10 Hz estimate below counts it. Above that each refresh freezes a
+* fresh value, so only that band is counted. The held charge reaches VOUT through 1/beta.
+noise v(held_s) vcm_s dec 20 0.1 1g
+setplot previous
+let held_band = frequency ge 0.5/$t_refresh
+let held_power = integ(onoise_spectrum^2 * held_band)
+let sampled_uv_rms = sqrt(held_power[length(held_power) - 1])*1e6/$beta_read
+set sampled_v = "$&sampled_uv_rms"
+
+* the parts across CF and on CS alone, and across CF above 1 kHz
 noise v(xcore_s.fb, xcore_s.cfb) vcm_s dec 20 0.1 1g
 set fb_v = "$&onoise_total"
 noise v(xcore_s.fs) vcm_s dec 20 0.1 1g
 set fs_v = "$&onoise_total"
-
-* the same above 1 kHz, where the buffer noise of sampling and reading is no longer common
 noise v(xcore_s.fb, xcore_s.cfb) vcm_s dec 20 1k 1g
 set fb1k_v = "$&onoise_total"
 
-let lf_sampling_uv_rms = $lf_v*1e6
+* 0.1 TO 10 HZ
+* Both figures are estimates from .noise, not from a transient. The sampling loop stands in for the
+* buffer at low frequency. With the refresh, VOUT carries the buffer noise less its value at the last
+* refresh, a high-pass of |1 - exp(-j 2 pi f T)|^2, plus the sampled noise as a step every T.
+noise v(VOUT_s) vcm_s dec 20 0.1 10
+setplot previous
+let buffer_density_sq = (onoise_spectrum/$beta_read)^2
+let highpass = 4*sin(pi*frequency*$t_refresh)^2
+let step_density_sq = 2*($sampled_v*1e-6)^2*$t_refresh*(sin(pi*frequency*$t_refresh)/(pi*frequency*$t_refresh))^2
+let no_refresh_power = integ(buffer_density_sq)
+let refresh_power = integ(buffer_density_sq*highpass + step_density_sq)
+let last = length(no_refresh_power) - 1
+let noise_no_refresh_uv_rms = sqrt(no_refresh_power[last])*1e6
+let noise_uv_rms = sqrt(refresh_power[last])*1e6
+set lf_no_refresh = "$&noise_no_refresh_uv_rms"
+set lf_refresh = "$&noise_uv_rms"
+
+* DENSITY AS READ
+* Output noise without the refresh, 0.1 Hz to 1 MHz. Below 1 kHz the bench paths of the read loop
+* double its noise, so the sampling loop stands in there; the two agree within 2% from 300 Hz to 10 kHz.
+noise v(VOUT_s) vcm_s dec 20 0.1 900
+setplot previous
+let density = onoise_spectrum/$beta_read
+wrdata noise_density.txt density
+noise v(VOUT_r) vprobe_r dec 20 1k 1meg
+setplot previous
+set appendwrite
+wrdata noise_density.txt onoise_spectrum
+unset appendwrite
+
 let fb_uv_rms = $fb_v*1e6
 let fs_uv_rms = $fs_v*1e6
 let fb_1k_uv_rms = $fb1k_v*1e6
-let noise_uv_rms = lf_sampling_uv_rms/$beta_read
-let sampled_uv_rms = sqrt(fb_uv_rms^2 + fs_uv_rms^2)
 echo "beta_read = $beta_read"
-echo "lf_sampling_uv_rms = $&lf_sampling_uv_rms"
 echo "fb_uv_rms = $&fb_uv_rms"
 echo "fs_uv_rms = $&fs_uv_rms"
 echo "fb_1k_uv_rms = $&fb_1k_uv_rms"
-echo "noise_uv_rms = $&noise_uv_rms"
-echo "sampled_uv_rms = $&sampled_uv_rms"
+echo "sampled_uv_rms = $sampled_v"
+echo "noise_no_refresh_uv_rms = $lf_no_refresh"
+echo "noise_uv_rms = $lf_refresh"
 .endc
 .end

@@ -18,8 +18,10 @@ mp1a dp pbl AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 m=4 as=1.52p ad=1.52p ps=8.76u
 mp1b dn pbl AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 mp2a gp vcp dp AVDD sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 mp2b ma vcp dn AVDD sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-mn3 ma ma AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-mn4 gn ma AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* The mirror is narrow for a low gm, because its current noise reaches fb in sampling. Lengthening it
+* instead lowers its pole and cost 3 degrees of read-loop margin at 50 pF.
+mn3 ma ma AVSS AVSS sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+mn4 gn ma AVSS AVSS sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * cascode gate, a long diode so the folding sources keep about 0.3 V
 mcb vcp vcp AVDD AVDD sg13_hv_pmos w=1u l=16u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
@@ -47,18 +49,31 @@ xcgn gn AVSS cap_cmim w=10u l=10u
 
 * COMPENSATION
 * rppd zero resistors for phase lead at 50 pF
-* The extra pair is switched in while sampling. Open, each is shorted to VOUT, so the wake slew
-* kicks no node and the read loop does not see it.
+* The extra pair is switched in while sampling to narrow that loop and the noise it freezes on fb.
+* Open, the outer plates rest on AVDD and AVSS and the shared inner plate xq on VG (VCM). That leaves
+* each capacitor within 0.6 V of its sampling voltage, against 1.1 V when both plates sat on VOUT, so
+* closing the pair dumps less charge on gp and gn and the refresh still settles within the 16 us window.
+* VOUT sees neither plate while open, so the wake slew kicks no node and the read loop does not see the
+* pair. The parked pair loads VG, which slows the guard follower in read to about 30 kHz.
 xcmp zp VOUT cap_cmim w=23u l=23u
 xcmn zn VOUT cap_cmim w=23u l=23u
 xrzp gp zp AVDD rppd w=1u l=300u
 xrzn gn zn AVSS rppd w=1u l=300u
-xcxp xp VOUT cap_cmim w=28u l=28u m=2
-xcxn xn VOUT cap_cmim w=28u l=28u m=2
+* 5.8 pF each, the most that settles to 3 uV, a tenth of kT/C, in 16 us at slow_cold. The two must
+* stay equal, because unequal plates turn the common-mode bias noise of the folding sources into
+* output noise.
+xcxp xp xq cap_cmim w=31u l=31u m=4
+xcxn xn xq cap_cmim w=31u l=31u m=4
 msxp xp samp_hb gp AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 msxn xn samp_h gn AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-mrxp xp samp_hb VOUT AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-mrxn xn samp_hb VOUT AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+* xq carries both Miller currents, so its gate is twice the width of msxp
+msqn xq samp_h VOUT AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+msqp xq samp_hb VOUT AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* parking switches hold DC only, so they are small
+mrxp xp samp_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+mrxn xn samp_hb AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+mrqn xq samp_hb VG AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+mrqp xq samp_h VG AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
 * POWER-DOWN
 mogp gp on_h AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u

@@ -17,6 +17,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 LOADS = {"0": "0 pF", "20p": "20 pF", "50p": "50 pF"}
 BLOCKS = "extracted core, other blocks on their schematics"
+SOURCE = {"whole": False, "caption": None}
 
 
 class PlotError(RuntimeError):
@@ -25,11 +26,18 @@ class PlotError(RuntimeError):
 
 # RECORDS
 def record(runs, bench, corner, name, run=None):
-    """A file in the run folder that `signoff sim BENCH --corner CORNER --out build/plots/BENCH_CORNER` leaves."""
-    path = runs / f"{bench}_{corner}" / "spec" / bench / (run or corner) / name
+    """A file of a testbench's run folder, either under build/plots/BENCH_CORNER as `make plots` leaves it,
+    or in the spec folder of a whole `signoff run` (--signoff)."""
+    base = runs if SOURCE["whole"] else runs / f"{bench}_{corner}"
+    path = base / "spec" / bench / (run or corner) / name
     if not path.is_file():
         raise PlotError(f"{path} is missing: run signoff sim {bench} at {corner} first (make plots)")
     return path
+
+
+def made_by(bench):
+    """Caption's run: the testbench under `signoff sim`, or the whole `signoff run` named by --signoff."""
+    return f"{SOURCE['caption']}, {bench} testbench" if SOURCE["caption"] else f"signoff sim {bench}"
 
 
 def table(path, names):
@@ -56,7 +64,7 @@ def save(fig, out, name):
 
 # WAKE
 def wake(runs, out):
-    fig, (full, band) = figure(f"signoff sim wake, {'/'.join(CORNERS)}, 20 pF, {BLOCKS}",
+    fig, (full, band) = figure(f"{made_by('wake')}, {'/'.join(CORNERS)}, 20 pF, {BLOCKS}",
                                nrows=2, sharex=True, gridspec_kw={"height_ratios": (3, 2)})
     for corner in CORNERS:
         times, columns = table(record(runs, "wake", corner, "wake.txt"), ["VOUT", "EN"])
@@ -89,7 +97,7 @@ PROGRAMMED = (27e-6, 28e-6)  # settled output before the first sleep, as the dro
 
 
 def hold(runs, out):
-    fig, (woken, asleep) = figure(f"signoff sim droop, {'/'.join(CORNERS)} at 70 C, 20 pF, {BLOCKS}",
+    fig, (woken, asleep) = figure(f"{made_by('droop')}, {'/'.join(CORNERS)} at 70 C, 20 pF, {BLOCKS}",
                                   "fb - fs is not held while asleep, because S_read is open and cfb floats.",
                                   ncols=2, gridspec_kw={"width_ratios": (3, 2)})
     for corner in CORNERS:
@@ -141,7 +149,7 @@ def held_outputs(runs, corner):
 
 
 def trim_transfer(runs, out):
-    fig, (output, error) = figure(f"signoff sim transfer, {'/'.join(CORNERS)}, VREF = 1.2 V, {BLOCKS}",
+    fig, (output, error) = figure(f"{made_by('transfer')}, {'/'.join(CORNERS)}, VREF = 1.2 V, {BLOCKS}",
                                   nrows=2, sharex=True, gridspec_kw={"height_ratios": (3, 2)})
     codes = numpy.array(transfer.CODES)
     ideal = (codes - 16) * 0.25
@@ -177,7 +185,7 @@ def crossover(frequency, magnitude, phase):
 
 
 def loop_gain(runs, out):
-    fig, (gain, phase) = figure(f"signoff sim stability, tt, {', '.join(LOADS.values())}, {BLOCKS}",
+    fig, (gain, phase) = figure(f"{made_by('stability')}, tt, {', '.join(LOADS.values())}, {BLOCKS}",
                                 "Solid: read loop (VOUT through S_read and CF). Dashed: sampling loop (VOUT through S_b).",
                                 nrows=2, sharex=True)
     for (load, label), colour in zip(LOADS.items(), ("tab:blue", "tab:orange", "tab:red")):
@@ -231,7 +239,7 @@ def noise(runs, out):
     if frequency[0] > 0.1001 or frequency[-1] < 0.999e6:
         raise PlotError(f"the noise spectrum spans {frequency[0]:g} to {frequency[-1]:g} Hz, not 0.1 Hz to 1 MHz")
 
-    fig, axes = figure(f"signoff sim noise, tt, {BLOCKS}")
+    fig, axes = figure(f"{made_by('noise')}, tt, {BLOCKS}")
     axes.loglog(frequency, density * 1e9, color="tab:blue")
     axes.axvspan(0.1, 10, color="0.9", label="0.1 to 10 Hz")
     axes.set_title("Output noise density", fontsize=10)
@@ -251,7 +259,14 @@ def main():
     parser.add_argument("plots", nargs="*", default=list(PLOTS), help=f"some of {', '.join(PLOTS)}")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "plots", help="folder of the signoff sim runs")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNG files")
+    parser.add_argument("--signoff", type=Path, help="folder of a whole signoff run on signoff/javal.toml, read instead of --runs")
+    parser.add_argument("--caption", help="the run named on each plot with --signoff, for example the CI run's commit")
     arguments = parser.parse_args()
+    if arguments.signoff:
+        if not arguments.caption:
+            parser.error("--signoff needs --caption to name the run")
+        arguments.runs = arguments.signoff
+        SOURCE.update(whole=True, caption=arguments.caption)
     if unknown := set(arguments.plots) - set(PLOTS):
         parser.error(f"no such plot: {', '.join(sorted(unknown))}")
     for name in arguments.plots:

@@ -30,9 +30,8 @@ class Parameters:
     fs_step_v: float  # charge injected onto CS, as a voltage
     cf_step_v: float  # change of the voltage across CF, injection and trim at code 16
     # noise, from .noise integrals
-    fs_noise_v: float  # rms frozen on fs when S_s opens
-    fb_noise_v: float  # rms frozen across CF when S_b opens
-    lf_noise_v: float  # 0.1 to 10 Hz at the output
+    sampled_noise_v: float  # rms of the voltage across CF against fs, frozen by a refresh, output-referred
+    lf_noise_v: float  # 0.1 to 10 Hz at the output, refreshed
     # hold
     droop_v_per_s: float  # output-referred drift asleep at 70 C
     temp_c: float = 27.0
@@ -115,8 +114,9 @@ def trimmed_error(p, vref=1.2):
 
 # NOISE
 def sampled_noise(p):
-    """rms error stored by one refresh: the noise frozen on CS and across CF, uncorrelated."""
-    return math.hypot(p.fs_noise_v, p.fb_noise_v)
+    """rms error stored by one refresh. The noise testbench takes it as one node voltage, because the noise
+    that fs and fb share inside the sampling loop's band cancels in the held output."""
+    return p.sampled_noise_v
 
 
 def ktc_noise(capacitance, temp_c):

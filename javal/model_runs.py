@@ -132,10 +132,10 @@ def loop(folder, corner):
 
 
 def noise(folder, corner):
-    """Noise frozen on CS and across CF, and the output's 0.1 to 10 Hz noise, from the noise testbench."""
+    """Noise frozen by a refresh and the output's 0.1 to 10 Hz noise, from the noise testbench."""
     log = sim.run(sim.plain_deck("noise", corner, folder), "noise", folder)
-    figures = sim.printed(log, ["fs_uv_rms", "fb_uv_rms", "noise_uv_rms"])
-    return figures["fs_uv_rms"] * 1e-6, figures["fb_uv_rms"] * 1e-6, figures["noise_uv_rms"] * 1e-6
+    figures = sim.printed(log, ["sampled_uv_rms", "noise_uv_rms"])
+    return figures["sampled_uv_rms"] * 1e-6, figures["noise_uv_rms"] * 1e-6
 
 
 def transistor_wake(folder, corner):
@@ -152,9 +152,9 @@ def main():
     diagnostics = found.pop("diagnostics")
     droop, drifts = hold(folder)
     crossover, margin = loop(folder, corner)
-    fs_noise, fb_noise, lf_noise = noise(folder, corner)
-    parameters = model.Parameters(**found, crossover_hz=crossover, phase_margin_deg=margin, fs_noise_v=fs_noise,
-                                  fb_noise_v=fb_noise, lf_noise_v=lf_noise, droop_v_per_s=droop, temp_c=corner["temp"])
+    sampled, lf_noise = noise(folder, corner)
+    parameters = model.Parameters(**found, crossover_hz=crossover, phase_margin_deg=margin, sampled_noise_v=sampled,
+                                  lf_noise_v=lf_noise, droop_v_per_s=droop, temp_c=corner["temp"])
     for name, value in vars(parameters).items():
         print(f"{name} = {value:.6g}")
     for name, value in {**diagnostics, **drifts}.items():
@@ -166,6 +166,7 @@ def main():
     print(f"held_step_mv = {model.held_step(parameters) * 1e3:.4f}")
     print(f"trimmed_error_mv = {model.trimmed_error(parameters) * 1e3:.4f}")
     print(f"sampled_noise_uv_rms = {model.sampled_noise(parameters) * 1e6:.3f}")
+    print(f"ktc_5pf_uv_rms = {model.ktc_noise(5e-12, corner['temp']) * 1e6:.3f}")
     print(f"droop_mv_per_ms = {droop:.5f}")
     print(f"residual_5us_mv = {model.wake_residual(parameters) * 1e3:.5f}")
 

@@ -7,8 +7,8 @@ import pytest
 from javal import model
 
 BASE = model.Parameters(enable_s=5e-9, bias_s=0.1e-6, holdoff_s=0.2e-6, slew_v_per_s=1e6, crossover_hz=1e6 / (2 * math.pi),
-                        phase_margin_deg=89.99, step_v=2.0, fs_step_v=-0.2e-3, cf_step_v=0.1e-3, fs_noise_v=30e-6,
-                        fb_noise_v=40e-6, lf_noise_v=20e-6, droop_v_per_s=0.1)
+                        phase_margin_deg=89.99, step_v=2.0, fs_step_v=-0.2e-3, cf_step_v=0.1e-3, sampled_noise_v=50e-6,
+                        lf_noise_v=20e-6, droop_v_per_s=0.1)
 
 
 def varied(**changes):
@@ -82,7 +82,7 @@ def test_worst_is_signed_and_found_in_both_orders():
 
 
 def test_longest_sleep_of_a_known_budget():
-    quiet = varied(fs_noise_v=0.0, fb_noise_v=0.0, fs_step_v=0.0, cf_step_v=0.0, droop_v_per_s=-0.1,
+    quiet = varied(sampled_noise_v=0.0, fs_step_v=0.0, cf_step_v=0.0, droop_v_per_s=-0.1,
                    crossover_hz=1e7 / (2 * math.pi), slew_v_per_s=1e7)
     fixed = model.wake_residual(quiet)
     assert model.longest_sleep(quiet) == pytest.approx((1.5e-3 - fixed) / 0.1, rel=1e-6)
