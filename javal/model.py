@@ -29,6 +29,7 @@ class Parameters:
     # hold edge
     fs_step_v: float  # charge injected onto CS, as a voltage
     cf_step_v: float  # change of the voltage across CF, injection and trim at code 16
+    offset_step_v: float  # change of the buffer's input difference fb - fs, output at VCM then at VTGT
     # noise, from .noise integrals
     sampled_noise_v: float  # rms of the voltage across CF against fs, frozen by a refresh, output-referred
     lf_noise_v: float  # 0.1 to 10 Hz at the output, refreshed
@@ -101,8 +102,10 @@ def wake_residual(p, after=VALID_AFTER):
 
 # HOLD EDGE AND TRIM
 def held_step(p):
-    """Output error at code 16: VOUT reads fs less the voltage across CF, so both steps pass to it."""
-    return p.fs_step_v - p.cf_step_v
+    """Output error at code 16. VOUT is fb less the voltage across CF, and fb is fs plus the buffer's input
+    difference, so the steps of fs and of that difference add and the step across CF subtracts. The
+    difference moves because the output sits at VCM while sampling and at VTGT in read (finite gain)."""
+    return p.fs_step_v + p.offset_step_v - p.cf_step_v
 
 
 def trimmed_error(p, vref=1.2):

@@ -14,8 +14,9 @@ BIAS_ON = 2e-6
 REFRESH = 5e-6  # sampling, then the hold edge one clock a move
 HOLD = REFRESH + rig.SAMPLING
 READ = HOLD + 4 * rig.STEP
-STEP_DOWN, STEP_UP = READ + 4e-6, READ + 7e-6  # buffer step through a bench capacitor on fs
-SLEEP = READ + 10e-6  # guard opens, then everything else a clock later
+HELD = READ + 4e-6  # held readings end here
+STEP_DOWN, STEP_UP = READ + 4e-6, READ + 7e-6  # buffer step through a bench capacitor on fs, a run of its own
+SLEEP = READ + 6e-6  # guard opens, then everything else a clock later
 WAKE = SLEEP + 3e-6  # bias, buffer and read together, output held
 STOP = WAKE + 4e-6
 STEP_V = 0.8  # input step of the buffer, well inside both rails
@@ -68,13 +69,10 @@ def slew(times, vout, start, stop):
 
 
 def blocks(folder, corner):
-    """Enable delay, hold edge, a buffer step, and a wake of bias and buffer with the output held."""
+    """Enable delay, hold edge, and a wake of bias, buffer and S_read together with the output held."""
     phases = refresh()
     sleeps(phases, SLEEP, [WAKE - SLEEP], bias_sleeps=True)
-    source = rig.pwl([(0, 0), (STEP_DOWN, -STEP_V), (STEP_UP, 0)])
-    # 50 pF against CS moves fs by 0.9 of the source's step
-    extra = ["vstep step 0 " + source, "cstep step xdut.xcore.fs 50p"]
-    stimulus = rig.Stimulus(stop=STOP, phases=phases, extra=extra)
+    stimulus = rig.Stimulus(stop=STOP, phases=phases)
     sim.run(rig.deck("blocks", stimulus, 16, VECTORS, "blocks.txt"), "blocks", folder)
     times, columns = measure.read_table(folder / "blocks.txt", NAMES)
     logic, analog = corner["dvdd"] / 2, corner["vdd"] / 2
@@ -82,27 +80,44 @@ def blocks(folder, corner):
     def mean_before(node, at):
         return measure.mean(times, columns[node], at - 0.27e-6, at - 0.02e-6)
 
+    def difference(first, second, at):
+        return mean_before(first, at) - mean_before(second, at)
+
     # ENABLE
     bias_input = measure.crossing(times, columns["ph_bias_on"], logic, after=BIAS_ON - 10e-9)
     bias_shifted = measure.crossing(times, columns["bias_on_h"], analog, after=bias_input)
 
     # HOLD EDGE
-    fs_step = mean_before("fs", STEP_DOWN) - mean_before("fs", HOLD)
-    cf_step = (mean_before("fb", STEP_DOWN) - mean_before("cfb", STEP_DOWN)) - (mean_before("fb", HOLD) - mean_before("cfb", HOLD))
-    read_out = mean_before("VOUT", STEP_DOWN)
-
-    # BUFFER STEP
-    slope = slew(times, columns["VOUT"], STEP_UP, SLEEP - rig.STEP)
+    # The sampled level is read before samp falls, the held one after the output has settled in read.
+    fs_step = mean_before("fs", HELD) - mean_before("fs", HOLD)
+    cf_step = difference("fb", "cfb", HELD) - difference("fb", "cfb", HOLD)
+    offset_step = difference("fb", "fs", HELD) - difference("fb", "fs", HOLD)
+    read_out = mean_before("VOUT", HELD)
 
     # WAKE WITH THE OUTPUT HELD
     wake_input = measure.crossing(times, columns["ph_buf_on"], logic, after=WAKE - 10e-9)
     wake_shifted = measure.crossing(times, columns["buf_on_h"], analog, after=wake_input)
-    bias = started(times, columns["nb"], wake_shifted, STOP)
-    gates = max(started(times, columns[gate], wake_shifted, STOP) for gate in ("gp", "gn"))
-    return {"enable_s": wake_shifted - wake_input, "bias_s": bias, "holdoff_s": gates - bias, "slew_v_per_s": slope,
-            "step_v": read_out, "fs_step_v": fs_step, "cf_step_v": cf_step,
+    end = times[-1]
+    bias = started(times, columns["nb"], wake_shifted, end)
+    gates = max(started(times, columns[gate], wake_shifted, end) for gate in ("gp", "gn"))
+    return {"enable_s": wake_shifted - wake_input, "bias_s": bias, "holdoff_s": gates - bias, "step_v": read_out,
+            "fs_step_v": fs_step, "cf_step_v": cf_step, "offset_step_v": offset_step,
             "diagnostics": {"bias_enable_us": (bias_shifted - bias_input) * 1e6,
                             "run_held_step_mv": (read_out - rig.VTGT) * 1e3}}
+
+
+def buffer_step(folder):
+    """20 to 80% slope of the awake read loop's output after a step of fs from a bench capacitor.
+
+    A run of its own, because the bench capacitor on fs would take most of S_s's charge at the hold edge.
+    """
+    source = rig.pwl([(0, 0), (STEP_DOWN, -STEP_V), (STEP_UP, 0)])
+    # 50 pF against CS moves fs by 0.9 of the source's step
+    extra = ["vstep step 0 " + source, "cstep step xdut.xcore.fs 50p"]
+    stimulus = rig.Stimulus(stop=STEP_UP + 3e-6, phases=refresh(), extra=extra)
+    sim.run(rig.deck("step", stimulus, 16, ["VOUT"], "step.txt"), "step", folder)
+    times, columns = measure.read_table(folder / "step.txt", ["VOUT"])
+    return slew(times, columns["VOUT"], STEP_UP, times[-1])
 
 
 def hold(folder):
@@ -150,10 +165,11 @@ def main():
     corner = sim.corner_parameters()
     found = blocks(folder, corner)
     diagnostics = found.pop("diagnostics")
+    slope = buffer_step(folder)
     droop, drifts = hold(folder)
     crossover, margin = loop(folder, corner)
     sampled, lf_noise = noise(folder, corner)
-    parameters = model.Parameters(**found, crossover_hz=crossover, phase_margin_deg=margin, sampled_noise_v=sampled,
+    parameters = model.Parameters(**found, slew_v_per_s=slope, crossover_hz=crossover, phase_margin_deg=margin, sampled_noise_v=sampled,
                                   lf_noise_v=lf_noise, droop_v_per_s=droop, temp_c=corner["temp"])
     for name, value in vars(parameters).items():
         print(f"{name} = {value:.6g}")

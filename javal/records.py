@@ -36,7 +36,7 @@ def evaluate(p):
             "wake_us": model.wake_time(p) * 1e6}
 
 
-def page(results, worst, sources):
+def page(results, worst, sources, runs):
     lines = [
         "Duty-cycled records from the model",
         "==================================",
@@ -45,7 +45,7 @@ def page(results, worst, sources):
         f"extracted core; do not edit by hand. Each corner runs {CYCLES} cycles of refresh, {SLEEP * 1e3:g} ms of",
         f"sleep and wake, with the sampled noise drawn from the fixed seed {SEED}. The error is read 5 us after EN.",
         "",
-        "Runs read:",
+        f"Runs read, under {runs.name}:",
         "",
         *[f"- ``{source}``" for source in sources],
         "",
@@ -71,13 +71,14 @@ def page(results, worst, sources):
 
 
 def main(runs, output):
+    runs = Path(runs)
     results, sources = {}, []
     for corner in CORNERS:
         log = corner_log(runs, corner)
-        sources.append(log)
+        sources.append(log.relative_to(runs))
         results[corner] = evaluate(parameters(log.read_text()))
     worst = max(results, key=lambda corner: abs(results[corner]["worst_mv"]))
-    Path(output).write_text(page(results, worst, sources))
+    Path(output).write_text(page(results, worst, sources, runs))
     print(f"worst corner {worst}: worst error {results[worst]['worst_mv']:.4f} mV, "
           f"longest sleep {results[worst]['longest_sleep_ms']} ms")
 

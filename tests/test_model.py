@@ -7,7 +7,7 @@ import pytest
 from javal import model
 
 BASE = model.Parameters(enable_s=5e-9, bias_s=0.1e-6, holdoff_s=0.2e-6, slew_v_per_s=1e6, crossover_hz=1e6 / (2 * math.pi),
-                        phase_margin_deg=89.99, step_v=2.0, fs_step_v=-0.2e-3, cf_step_v=0.1e-3, sampled_noise_v=50e-6,
+                        phase_margin_deg=89.99, step_v=2.0, fs_step_v=-0.2e-3, cf_step_v=0.1e-3, offset_step_v=0.0, sampled_noise_v=50e-6,
                         lf_noise_v=20e-6, droop_v_per_s=0.1)
 
 
@@ -49,6 +49,8 @@ def test_residual_after_the_wake():
 def test_held_step_signs():
     assert model.held_step(BASE) == pytest.approx(-0.3e-3)
     assert model.held_step(varied(fs_step_v=0.1e-3, cf_step_v=-0.2e-3)) == pytest.approx(0.3e-3)
+    # a larger input difference in read raises fb, so the output follows it up
+    assert model.held_step(varied(offset_step_v=0.2e-3)) == pytest.approx(-0.1e-3)
 
 
 def test_trim_leaves_the_remainder_of_a_step():

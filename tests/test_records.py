@@ -5,7 +5,7 @@ import pytest
 from javal import model, records, sim
 
 BASE = model.Parameters(enable_s=5e-9, bias_s=0.1e-6, holdoff_s=0.2e-6, slew_v_per_s=1e6, crossover_hz=1e6, phase_margin_deg=80,
-                        step_v=1.2, fs_step_v=-0.2e-3, cf_step_v=0.1e-3, sampled_noise_v=50e-6,
+                        step_v=1.2, fs_step_v=-0.2e-3, cf_step_v=0.1e-3, offset_step_v=0.0, sampled_noise_v=50e-6,
                         lf_noise_v=20e-6, droop_v_per_s=0.1)
 
 
