@@ -84,14 +84,19 @@ let t_refresh = 1m + 86*250n
 set t_refresh = "$&t_refresh"
 
 * SAMPLED NOISE
-* Below half the refresh rate the buffer noise frozen on CF is taken out again by the same noise at
-* the next read, and the 0.1 to 10 Hz estimate below counts it. Above that each refresh freezes a
-* fresh value, so only that band is counted. The held charge reaches VOUT through 1/beta.
+* Above half the refresh rate each refresh freezes a fresh value on CF. Below it the buffer noise frozen
+* on CF is taken out again by the same noise at the next read only in part: a refresh interval T later
+* what is left is weighted by |1 - exp(-j 2 pi f T)|^2, up to 4 just under half the rate, so that band
+* is counted with that weight. The held charge reaches VOUT through 1/beta.
 noise v(held_s) vcm_s dec 20 0.1 1g
 setplot previous
 let held_band = frequency ge 0.5/$t_refresh
-let held_power = integ(onoise_spectrum^2 * held_band)
+let held_weight = held_band + (1 - held_band)*4*sin(pi*frequency*$t_refresh)^2
+let fresh_power = integ(onoise_spectrum^2 * held_band)
+let held_power = integ(onoise_spectrum^2 * held_weight)
+let fresh_uv_rms = sqrt(fresh_power[length(fresh_power) - 1])*1e6/$beta_read
 let sampled_uv_rms = sqrt(held_power[length(held_power) - 1])*1e6/$beta_read
+set fresh_v = "$&fresh_uv_rms"
 set sampled_v = "$&sampled_uv_rms"
 
 * the parts across CF and on CS alone, and across CF above 1 kHz
@@ -105,12 +110,13 @@ set fb1k_v = "$&onoise_total"
 * 0.1 TO 10 HZ
 * Both figures are estimates from .noise, not from a transient. The sampling loop stands in for the
 * buffer at low frequency. With the refresh, VOUT carries the buffer noise less its value at the last
-* refresh, a high-pass of |1 - exp(-j 2 pi f T)|^2, plus the sampled noise as a step every T.
+* refresh, a high-pass of |1 - exp(-j 2 pi f T)|^2, plus the fresh part of the sampled noise as a step
+* every T. The part under half the refresh rate is the high-pass term already.
 noise v(VOUT_s) vcm_s dec 20 0.1 10
 setplot previous
 let buffer_density_sq = (onoise_spectrum/$beta_read)^2
 let highpass = 4*sin(pi*frequency*$t_refresh)^2
-let step_density_sq = 2*($sampled_v*1e-6)^2*$t_refresh*(sin(pi*frequency*$t_refresh)/(pi*frequency*$t_refresh))^2
+let step_density_sq = 2*($fresh_v*1e-6)^2*$t_refresh*(sin(pi*frequency*$t_refresh)/(pi*frequency*$t_refresh))^2
 let no_refresh_power = integ(buffer_density_sq)
 let refresh_power = integ(buffer_density_sq*highpass + step_density_sq)
 let last = length(no_refresh_power) - 1
@@ -139,6 +145,7 @@ echo "beta_read = $beta_read"
 echo "fb_uv_rms = $&fb_uv_rms"
 echo "fs_uv_rms = $&fs_uv_rms"
 echo "fb_1k_uv_rms = $&fb_1k_uv_rms"
+echo "fresh_uv_rms = $fresh_v"
 echo "sampled_uv_rms = $sampled_v"
 echo "noise_no_refresh_uv_rms = $lf_no_refresh"
 echo "noise_uv_rms = $lf_refresh"

@@ -23,6 +23,9 @@ STEP_V = 0.8  # input step of the buffer, well inside both rails
 STARTED = 0.1  # a node has started when it lies within this share of its swing from its settled level
 
 # HOLD RUN TIMES
+# The output is read 9 us after S_read closes, as in the droop testbench: read sooner, the tail of the
+# read loop's settling enters the first shift and moves the droop by a third at tt.
+HOLD_SLEEP = READ + 10e-6
 SHORT_SLEEP = 20e-6
 LONG_SLEEP = 320e-6
 
@@ -123,11 +126,11 @@ def buffer_step(folder):
 def hold(folder):
     """Output-referred drift between a short and a long sleep at 70 C, with node drifts as diagnostics."""
     phases = refresh()
-    wakes = sleeps(phases, SLEEP, [SHORT_SLEEP, LONG_SLEEP], bias_sleeps=True)
+    wakes = sleeps(phases, HOLD_SLEEP, [SHORT_SLEEP, LONG_SLEEP], bias_sleeps=True)
     stimulus = rig.Stimulus(stop=wakes[-1][1] + 9e-6, phases=phases)
     sim.run(rig.deck("hold", stimulus, 16, VECTORS, "hold.txt", temp=HOT), "hold", folder)
     times, columns = measure.read_table(folder / "hold.txt", NAMES)
-    before = measure.mean(times, columns["VOUT"], SLEEP - 1e-6, SLEEP)
+    before = measure.mean(times, columns["VOUT"], HOLD_SLEEP - 1e-6, HOLD_SLEEP)
     levels = [post.settled(times, columns["VOUT"], rise) for _, rise in wakes]
     droop = measure.droop_per_ms(levels[0] - before, levels[1] - levels[0], LONG_SLEEP - SHORT_SLEEP)  # mV/ms is V/s
     fall, rise = wakes[1]
