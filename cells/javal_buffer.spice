@@ -50,9 +50,11 @@ xcgn gn AVSS cap_cmim w=10u l=10u
 * COMPENSATION
 * rppd zero resistors for phase lead at 50 pF
 * The extra pair is switched in while sampling to narrow that loop and the noise it freezes on fb.
-* Open, the outer plates rest on AVDD and AVSS and the shared inner plate xq on VG (VCM). VOUT sees
-* neither plate while open, so the wake slew kicks no node and the read loop does not see the pair.
-* The parked pair loads VG, which slows the guard follower in read to about 30 kHz.
+* Open, the outer plates rest on AVDD and AVSS and the shared inner plate xq on VG (VCM). That leaves
+* each capacitor within 0.6 V of its sampling voltage, against 1.1 V when both plates sat on VOUT, so
+* closing the pair dumps less charge on gp and gn and the refresh still settles within the 16 us window.
+* VOUT sees neither plate while open, so the wake slew kicks no node and the read loop does not see the
+* pair. The parked pair loads VG, which slows the guard follower in read to about 30 kHz.
 xcmp zp VOUT cap_cmim w=23u l=23u
 xcmn zn VOUT cap_cmim w=23u l=23u
 xrzp gp zp AVDD rppd w=1u l=300u
@@ -62,50 +64,16 @@ xrzn gn zn AVSS rppd w=1u l=300u
 * output noise.
 xcxp xp xq cap_cmim w=31u l=31u m=4
 xcxn xn xq cap_cmim w=31u l=31u m=4
-
-* xq leaves VG when samp rises and creeps to VOUT through xrpre while xp and xn stay parked on the
-* rails, so the step from VG, which floats in sleep, reaches neither gate. Closing all three at once
-* drove gn to -1 V on a cold refresh. xrpre (about 20 kOhm into 11.6 pF) slows the creep enough for
-* the parking switches to hold xp and xn near the rails.
+msxp xp samp_hb gp AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+msxn xn samp_h gn AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* xq carries both Miller currents, so its gate is twice the width of msxp
+msqn xq samp_h VOUT AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+msqp xq samp_hb VOUT AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* parking switches hold DC only, so they are small
+mrxp xp samp_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+mrxn xn samp_hb AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 mrqn xq samp_hb VG AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 mrqp xq samp_h VG AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xrpre xq creep AVSS rppd w=1u l=75u
-* xrpre sets the creep current, so its switches are small
-mpren creep samp_h VOUT AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-mprep creep samp_hb VOUT AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-
-* pair closing, after the loop has slewed on the small capacitors
-* xq carries both Miller currents, so its gate is twice the width of msxp
-msqn xq pair_h VOUT AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-msqp xq pair_hb VOUT AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-msxp xp pair_hb gp AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-msxn xn pair_h gn AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-* The parking switches of xp and xn are twice msxp, because they take the displacement current
-* while xq creeps.
-mrxp xp pair_h AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-mrxn xn pair_hb AVSS AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-
-* PAIR DELAY
-* One bias unit charges xcramp (1.1 pF), so pair_h rises 2.3 to 4 us after samp, once a cold refresh
-* has brought VOUT to VCM. Closing earlier left 0.26 mV unsettled at the hold edge at slow_cold, and
-* closing later slows the refresh from read. samp falling clears the ramp at once, so the pair opens
-* within tens of nanoseconds of S_b.
-mramp rampsrc pbl AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-mrampon ramp samp_hb rampsrc AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-mrampclr ramp samp_hb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xcramp ramp AVSS cap_cmim w=27u l=27u
-* four inverters square the ramp
-* The first is long to keep its crossover current small while the ramp passes slowly through it.
-* The last two are long to soften the pair_h edges, because full-speed edges stalled the wake
-* testbench at tt (timestep too small) as the pair closed.
-mramp1n ramp1 ramp AVSS AVSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-mramp1p ramp1 ramp AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-mramp2n ramp2 ramp1 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
-mramp2p ramp2 ramp1 AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.23p ad=0.23p ps=1.96u pd=1.96u
-mpairbn pair_hb ramp2 AVSS AVSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-mpairbp pair_hb ramp2 AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-mpairn pair_h pair_hb AVSS AVSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-mpairp pair_h pair_hb AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * POWER-DOWN
 mogp gp on_h AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u

@@ -242,7 +242,7 @@ def noise(runs, out):
     fig, axes = figure(f"{made_by('noise')}, tt, {BLOCKS}")
     axes.loglog(frequency, density * 1e9, color="tab:blue")
     axes.axvspan(0.1, 10, color="0.9", label="0.1 to 10 Hz")
-    axes.set_title("Output noise density", fontsize=10)
+    axes.set_title("Output noise density in read, without the refresh correction", fontsize=10)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("density (nV/sqrt(Hz))")
     axes.legend(fontsize=8)
