@@ -74,10 +74,14 @@ First review
    * - R7
      - Sampled noise on fb was taken as kT/CF; it is the buffer's integrated output noise, about 76 uV rms.
      - medium
-     - The budget and the model's random term come from the sampling loop's .noise integral at fb plus
-       kT/CS. The extra Miller capacitor lowers it.
-     - noise bench, noise.sampled_uv_rms
-     - 99 uV rms at tt, over the 80 uV rms budget line (noise, tt); not yet used by a model
+     - The noise testbench takes the noise of the voltage across CF against fs, above half the refresh
+       rate, because fs noise inside the loop's band is carried onto fb and the next read cancels the
+       buffer noise below. The sampling Miller pair grew to 5.8 pF a side, parked near its sampling
+       levels while open, and the mirror mn3/mn4 was narrowed. An own row holds it to the plan's 80 uV
+       rms, and the model draws it once a refresh.
+     - noise testbench, row sampled_noise; model testbench and records
+     - 71.7, 66.3 and 79.5 uV rms at tt, slow_cold and fast_hot (noise, CI), against 28.8 uV of kT/C
+       for 5 pF
    * - R8
      - The active budget left out the sequencer, 3 to 5 uA free running.
      - medium
@@ -145,7 +149,7 @@ Review of the landed macro and of the changed plan
 The macro as first landed was reviewed from its netlists, testbenches and waveforms, with ``.ci/run``
 rerun in a clean clone and some testbenches run at corners outside the locked three (L1 to L5). A
 review of the changed plan (core layout, wake order and model) found C1 to C5; C3 and C4 concern the
-model, which is not built yet, and stay open until it is. Figures marked extracted come from the core as
+model and were closed when it was built. Figures marked extracted come from the core as
 drawn by ``layout/javal_core.tcl`` and extracted by signoff, with the other three blocks as schematics.
 
 .. list-table::
@@ -234,18 +238,22 @@ drawn by ``layout/javal_core.tcl`` and extracted by signoff, with the other thre
        hold-off of the cascode and output gates), and a slew rate read from the wake record would make
        the comparison circular.
      - medium
-     - Open: the model is not built yet. Each interval is to come from its own block run, and no
-       parameter from the transistor wake that the model is compared with.
-     - model testbench, not built yet (signoff/pending: model, javal:spec:model_wake)
-     - none yet
+     - Each interval comes from its own block run in the model testbench: the enable delay, bias start
+       and gate hold-off from a wake of bias, buffer and S_read with the output held (no slew), the slew
+       rate from a 0.8 V step of the awake buffer, and the settling from the read loop's crossover and
+       phase margin at 20 pF. The transistor wake runs in the same testbench and gives the model
+       nothing.
+     - model testbench, row model_wake, each interval printed beside both wake times
+     - model wake within 3.8, 7.9 and 4.8% of the transistors at tt, slow_cold and fast_hot (model, CI)
    * - C4
      - The model's droop cannot be built from node leakage, because the output droop is the small
        remainder after fs and fb cancel.
      - medium
-     - Open: the model is not built yet. Its droop is to be referred to the output from a short and a
-       long sleep, as the droop testbench does, with node leakages as diagnostics only.
-     - model testbench, not built yet (signoff/pending: model)
-     - none yet
+     - The model's droop is the output's drift between a 20 us and a 320 us sleep at 70 C, referred to
+       the output as the droop testbench does. The drifts of fs and fb are printed as diagnostics only.
+     - model testbench (droop_mv_per_ms) beside the droop row, in the datasheet
+     - model droop 0.027, 0.076 and 0.045 mV/ms against the droop row's 0.029, 0.076 and 0.047 (model,
+       droop, CI)
    * - C5
      - The core's analog configuration could not run its droop deck, which includes the whole macro,
        and under a layout fault the probes would miss their nets.
@@ -255,7 +263,7 @@ drawn by ``layout/javal_core.tcl`` and extracted by signoff, with the other thre
        as met on the schematic, because those three cells stay schematic; that is listed in
        signoff/pending as a tool item.
      - droop row of signoff/javal_core.toml; planted fault ``layout_guard_on_vout`` (LVS)
-     - DRC clean, LVS matched, droop 0.030 to 0.077 mV/ms on the extraction
+     - DRC clean, LVS matched, droop 0.029 to 0.076 mV/ms on the extraction
        (signoff/javal_core.toml); the layout fault fails LVS
 
 Changes made while the findings were fixed
@@ -303,3 +311,72 @@ kick was run once at the sf and fs crossings as well: 18.5 mV at sf, 3.6 V, 0 C 
        slow_cold against 1.60 us before).
      - startup testbench (bias start), wake testbench
      - bias start 0.20 to 0.25 us, wake 1.65 to 3.06 us (startup, wake, every corner, extracted)
+
+Review of the sampling Miller pair and the model
+------------------------------------------------
+
+The sampling Miller pair grew from 2.35 pF to 5.8 pF a side to lower the noise that a refresh freezes,
+and the model was built. Both were reviewed from their netlists and runs, with the VREF range run again
+on the new buffer (trim testbench, crossed corners) and scratch decks of a cold refresh (M1 to M6). M1
+and M2 are open: the delayed closing tried for them failed in CI (doc/failures.rst) and was taken out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - M1
+     - A cold refresh (the first after reset, VOUT near 0 V) slews at 0.11 V/us at slow_cold with the
+       large pair in, and is 0.59 mV from settled at the hold edge with VREF 2.0 V. The production
+       trim programs from a cold refresh, so its code can be off by one there.
+     - high
+     - Open. Closing the pair 2.3 to 4 us after samp fixed it in single runs but made ngspice fail
+       in CI, and was taken out. A second refresh before the output is used avoids it (datasheet).
+     - signoff/pending: sampling_pair_hazards
+     - held error after trim 0.43 mV at slow_cold with VREF 2.0 V (trim, crossed corners, run once
+       outside CI)
+   * - M2
+     - Closing the pair steps xq from VG to VOUT, and through xcxn that step drives gn to −0.56 V
+       (slow_cold, VREF 2.0 V) and −1.05 V (fast_hot, VREF 0.8 V) for 10 to 30 ns on a cold refresh,
+       and to −0.17 to −0.26 V on a refresh from read.
+     - medium
+     - Open, with M1. Moving xq to VOUT before the pair closes held gn within 5 mV in single runs.
+     - signoff/pending: sampling_pair_hazards
+     - gn at −0.56 and −1.05 V (scratch decks, run once outside CI)
+   * - M3
+     - The sampled-noise figure left out the frozen noise under half the refresh rate, which the next
+       read removes only in part (weight 4 sin²(πfT), about 2 from 10 to 490 Hz).
+     - medium
+     - The noise testbench counts that band with that weight. The row then misses at fast_hot and is
+       listed in signoff/pending with its figure.
+     - noise testbench, row sampled_noise
+     - 76.6, 71.5 and 84.4 uV rms at tt, slow_cold and fast_hot against 80 (noise, CI)
+   * - M4
+     - The 0.1 to 10 Hz row passes because its estimate now assumes a refresh every 1.02 ms, which
+       nothing required; with EN held and no refresh there is no high-pass.
+     - medium
+     - The datasheet makes a refresh at least every 1 ms of sleep an operating condition and states
+       the estimate without the refresh beside it.
+     - noise testbench (both estimates printed)
+     - 9.5 to 11.3 uV rms refreshed, 36.4 to 39.2 uV rms without (noise, CI)
+   * - M5
+     - The model's held step, Δfs + Δ(fb − fs) − ΔV_CF from the same block run, is an identity of the
+       run's own output shift, so its agreement proves nothing.
+     - low
+     - None in the model: the held step is stated as measured in a block run and split into its
+       parts, not predicted from switch charge. It is compared with the trim testbench, a different
+       run with the sequencer's timing.
+     - model testbench beside the trim testbench (datasheet)
+     - see the datasheet's model table
+   * - M6
+     - The parked pair loads VG, so after the hold-edge glitch VG recovers slowly and the guards close
+       on a VG 19 mV below fs at fast_hot with VREF 0.8 V (4.6 mV with the old pair).
+     - low
+     - None. The effect on the held charge was estimated at about 1 uV and not measured.
+     - none
+     - none

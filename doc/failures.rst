@@ -70,6 +70,50 @@ Step at sleep entry
    now opens with the enables, and the step at sleep entry is −2.8 to −3.8 mV (scratch deck with the
    sequencer's timing, three corners).
 
+Sampling Miller pair, larger
+   Four units of the sampling Miller pair on the old parking, both plates shorted to VOUT while open,
+   took 16.9 us at tt to settle the refresh to 1 uV, past the 16 us window. Closing the pair dumped about
+   1.1 V of missing plate charge onto gp and gn, which the 1 uA folding current restored slowly. The open
+   plates now rest on AVDD and AVSS and the shared inner plate on VG, near their sampling levels.
+
+Unequal sampling Miller plates
+   Extra capacitance on the gn side alone, and re-parking the gp side alone, left the sampled noise at 81
+   to 93 uV rms and brought the bias cell's noise into the output at 15 to 17 uV. Unequal plates turn the
+   common-mode noise of the folding sources into output noise. The two plates stay equal.
+
+Mirror length against margin
+   Lengthening mn3 and mn4 to 16 um saved 1.4 uV of sampled noise but took 3 degrees from the read loop's
+   margin at 50 pF. They were narrowed to 1 um instead, which lowers their current noise and raised the
+   margin by 0.5 to 0.8 degrees.
+
+Sampling pair pulled gn below AVSS
+   With the enlarged pair closing on samp, xq steps from VG to VOUT and the step reaches gn through
+   xcxn. On a cold refresh gn falls to −0.56 V at slow_cold with VREF 2.0 V and to −1.05 V at fast_hot
+   with VREF 0.8 V, for 10 to 30 ns (scratch decks, run once outside CI). This is still open (design
+   review M2), because the fix below was taken out.
+
+Cold refresh unsettled at high VREF
+   With the enlarged pair in from the start of sampling, the loop slews at 0.11 V/us at slow_cold, so a
+   cold refresh at VREF 2.0 V is 0.59 mV from settled when samp falls, and the trim testbench at that
+   corner reads a held error of 0.43 mV. This is still open (design review M1).
+
+Delayed closing of the sampling pair
+   The fix tried for both: xq leaves VG on samp and creeps to VOUT through about 20 kOhm while xp and xn
+   stay on their rails, and a ramp of one bias unit into 1.1 pF closes the pair 2.3 to 4 us after samp.
+   In scratch decks and single testbenches it held gn within 5 mV of AVSS and brought the held error
+   after trim at slow_cold with VREF 2.0 V to 0.041 mV. In CI, ngspice stopped with "timestep too
+   small" at the instant the pair closed in 13 runs of the trim, transfer, offset, cycle and model
+   testbenches (trouble with node vcm), although softer inverter edges had cured it in the wake
+   testbench. It was taken out, and the buffer is back to closing the pair with samp.
+
+Sampled noise over its row at fast_hot
+   The row holds the noise frozen by a refresh to the plan's 80 uV rms. The 2.35 pF pair gave 99 uV at
+   tt on the first measure, which also counted fs on its own and the band that the next read cancels.
+   The 5.8 pF pair, parked near its sampling levels, with the mirror narrowed, gave 71.7 to 79.5 uV.
+   Counting the band under half the refresh rate with the weight that the next read leaves, as it must
+   be, raises that to 71.5 to 84.4 uV, over the row at fast_hot. What is left there comes mostly from
+   the input pair and the switches in the drawn core, so a further cut needs the core changed.
+
 Level shifters
 --------------
 
@@ -125,6 +169,33 @@ Wall-clock limit in the command testbenches
    eight cores, the cycle runs at sf and fs passed that limit and failed on it alone. The limit is gone,
    and signoff's own time-out for each testbench ends a run that hangs.
 
+Noise deck referred to a source with no AC value
+   The first read-loop .noise was referred to vcm_r, which carries no AC value, and ngspice aborted with
+   "no such vector onoise_spectrum". It is referred to the probe source vprobe_r.
+
+Model hold-off from the buffer alone
+   The first model testbench started the buffer with the bias already running and read a hold-off of
+   0.93 us against about 0.25 us in the wake, so the model wake missed the transistors by 43% at tt. The
+   buffer's parked mirror gates share charge with the bias gates, which then recover at the bias's small
+   current. In the chip both start together. The hold-off run now starts bias, buffer and S_read together
+   with the output held, and the slew comes from a separate step of the awake buffer.
+
+Readings across a step edge
+   The model's held readings averaged fs up to the time of the buffer step, so half of the step source's
+   3 ns edge fell inside the window and moved fs by 1.1 mV. Every reading window now ends 20 ns before an
+   edge.
+
+Model droop read too soon after S_read
+   With the hold run's first sleep 6 us after S_read closed, the model's droop at tt read 0.018 mV/ms
+   against the droop testbench's 0.029 mV/ms, because the tail of the read loop's settling entered the
+   first shift. The run now reads the output 9 us after S_read, as the droop testbench does.
+
+Planted compensation fault that stopped the model
+   A first compensation fault drew the read loop's Miller capacitors at a hundredth of their value. The
+   stability row failed, but the loop oscillated and the model testbench stopped at its block run, so no
+   model figure moved. The planted fault draws them at a quarter, where the loop still settles and the
+   model prints the higher crossover and the lower margin.
+
 Sequencer
 ---------
 
@@ -144,6 +215,14 @@ Gate netlist through a whole refresh
    its flops changed state. The supply testbench now simulates the gate netlist through reset, EN and
    16 clocks of its gated idle, which is the state it is in while the macro is awake, and drives the
    macro's phase inputs from bench sources.
+
+Sequencer testbench gaps
+   Planted slips in copies of the RTL showed what the sequencer testbench let through: READY one clock
+   late on wake (it accepted 4.5 to 5.0 us), a REFRESH edge kept pending for one clock instead of two, and
+   EN dropped during the wake count, the hold moves or the settling clocks. The testbench now holds READY
+   to 4.5 to 4.75 us at seven EN phases, tries REFRESH and EN two and three clocks apart, and drops EN at
+   points of the wake, hold and settling. An abort that goes to SLEEP instead of IDLE still passes,
+   because the outputs are the same.
 
 Layout
 ------

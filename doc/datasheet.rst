@@ -1,0 +1,382 @@
+JAVAL stored-charge voltage reference
+=====================================
+
+JAVAL is a voltage reference macro for the always-on domain, on IHP SG13G2. It holds a production-trimmed
+1.2 V on two 5 pF cap_cmim capacitors at the inputs of a unity-gain buffer, and the buffer sleeps between
+refreshes. Through 1 ms of sleep the output stays within 1.5 mV of its target, and it is valid again
+5 us after EN rises.
+
+CS holds the common-mode voltage VCM and CF holds VCM − VREF. With both on the buffer's inputs the output
+is VREF whatever the common mode, and the buffer's offset lies inside the loop that programs CF, so it
+cancels. The hold switches are thick-oxide T-switches whose middle nodes are driven by a guard follower
+of fs while the buffer runs, and keep that level on their own capacitance in sleep.
+
+Blocks
+------
+
+::
+
+    VCM ──[S_s]─┬─ fs ─────────────(+)\
+                CS                     javal_buffer ──┬── VOUT ── load
+               AVSS     ┌── fb ───────(−)/            │
+                        CF       [S_b: fb ← VOUT, sampling only]
+    VTGT ─[S_tgt]─ cfb ─┘                              │
+                  cfb ──────────[S_read]───────────────┘
+    trim array ── t ──Cc── fb        guard VG ── middle nodes of S_s, S_b and the t reset
+    javal_seq (DVDD) ─→ javal_drive ─→ switches, javal_bias, javal_buffer
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Block
+     - Function
+     - View
+   * - javal_seq
+     - phase sequencer on DVDD, clocked at 4 MHz and gated off when idle
+     - SystemVerilog, 271 cells after the stock flow
+   * - javal_drive
+     - cross-coupled 1.2 V to 3.3 V level shifters and switch gate drivers, off while DVDD is absent
+     - schematic
+   * - javal_bias
+     - subthreshold beta-multiplier with start-up, switched by bias_on
+     - schematic
+   * - javal_buffer
+     - folded-cascode buffer with a translinear class-AB output, switched Miller compensation and the guard follower
+     - schematic
+   * - javal_core
+     - CS and CF, hold switches, five-bit capacitive trim array, input pairs
+     - drawn in Magic, extracted
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 16 60
+
+   * - Pin
+     - Dir
+     - Domain
+     - Function
+   * - AVDD, AVSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply, its ground joined to AVSS
+   * - VOUT
+     - out
+     - analog
+     - reference output, 0 to 50 pF, undriven in sleep
+   * - VCM
+     - in
+     - analog
+     - common-mode source (VREF + 0.4 V), needed during a refresh only
+   * - VTGT
+     - in
+     - analog
+     - target source (VREF), needed during a refresh only
+   * - CLK
+     - in
+     - DVDD
+     - 4 MHz always-on clock
+   * - RST_N
+     - in
+     - DVDD
+     - asynchronous reset, active low
+   * - EN
+     - in
+     - DVDD
+     - 1 wakes the buffer, 0 puts it to sleep
+   * - REFRESH
+     - in
+     - DVDD
+     - a rising edge starts a refresh while EN is 1
+   * - TRIM[4:0]
+     - in
+     - DVDD
+     - static trim code, 16 is no correction, one step is 0.25 mV at 1.2 V
+   * - READY
+     - out
+     - DVDD
+     - output valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - AVDD
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - DVDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - VREF (VTGT during a refresh)
+     - 0.8 V
+     - 1.2 V
+     - 2.0 V
+   * - VCM during a refresh
+     - VREF + 0.4 V
+     -
+     -
+   * - Load on VOUT
+     - 0 pF
+     - 20 pF
+     - 50 pF
+   * - Sleep between refreshes (for the error and 0.1 to 10 Hz rows)
+     -
+     -
+     - 1 ms
+   * - VCM and VTGT source impedance (as simulated)
+     -
+     - 1 kOhm, 10 pF
+     -
+
+The rows of the specification apply at VREF = 1.2 V and at the corners tt (3.3 V, 1.2 V, 27 C), slow_cold
+(ss, 3.0 V, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 3.6 V, 1.32 V, 70 C, passives bcs). Crossed
+corners are in doc/corners.rst.
+
+Timing
+------
+
+A refresh starts on a rising edge of REFRESH while EN is 1. The sequencer samples for 64 clocks (16 us)
+with the buffer closed on fb through S_b. The hold edge then opens S_s and S_b, closes the guards, moves
+the trim plates, opens S_tgt and closes S_read, one clock apart, and READY rises after 16 more clocks
+of settling. READY falls at once when a refresh starts or EN falls.
+
+On wake the enables and S_read follow EN through gates, so the bias and the buffer start at once, and
+READY rises 18 clocks after EN is captured. Going to sleep, the guards open once EN has passed the
+synchroniser, and S_read opens with the enables one clock later, so the buffer never runs with its loop
+open. A refresh aborted by EN opens the guards, S_read and the enables on the same clock, because its
+charge is discarded, and READY then stays low until another refresh completes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Interval
+     - Min
+     - Max
+   * - REFRESH rise to sampling start (synchroniser and start)
+     - 4 clocks
+     - 5 clocks
+   * - Sampling
+     - 16 us
+     - 16 us
+   * - Hold edge, samp falling to S_read closing
+     - 1 us
+     - 1 us
+   * - S_read closing to READY
+     - 4 us
+     - 4 us
+   * - EN rise to READY
+     - 4.5 us
+     - 4.75 us
+   * - EN fall to the guards opening
+     - 2 clocks
+     - 3 clocks
+   * - EN fall to the enables and S_read opening
+     - 3 clocks
+     - 4 clocks
+
+Power-up order
+--------------
+
+RST_N must be held low until both supplies are in range. The level shifters rest in their off state
+while DVDD is absent. If DVDD is lost while AVDD stays up, the shifters are forced off only at leakage
+speed, so RST_N must bring every control low before DVDD is removed. VCM and VTGT must never be driven
+above AVDD: they stay at 0 V or undriven while AVDD is absent and rise with it or after it, because the
+drains of the S_s, S_tgt and plate-switch PMOS sit in n-wells on AVDD. READY stays low after reset until
+the first refresh completes.
+
+VOUT is undriven in sleep. At fast_hot the leakage of the output PMOS lifts a floating 20 pF load by
+about 30 mV over 1 ms, and the loop pulls it back after EN, before READY rises (wake kick row).
+
+The trim code is found once in production by ``javal.procedure`` at 27 C and 3.3 V, and tied at TRIM.
+The procedure programs at code 16, reads the held output, and programs the code that cancels the error.
+Where that code lands 4 or more codes from 16, it measures the step from its two reads and programs a
+third time.
+An EN pulse shorter than about three clocks wakes the bias and buffer briefly: the enables follow EN at
+once, and the sequencer, which sees EN only after its synchroniser, holds them for up to two clocks
+after EN has fallen. READY does not rise.
+
+Performance
+-----------
+
+Every row of the specification at the three corners, from ``.ci/run`` in a clean clone of commit
+455bc83 (``signoff run signoff/javal.toml``). The core is its extraction and javal_bias, javal_drive
+and javal_buffer are schematics with estimated wire loads. Where a row sweeps the load, the worst value
+over 0, 20 and 50 pF is given.
+
+.. include:: results.rst
+
+Every row of the specification is met at every corner. Of the project's own rows, the sampled noise
+misses at fast_hot (84.4 against 80 uV rms) and stands in signoff/pending, beside the two hazards of the
+sampling Miller pair (design review M1 and M2). The 0.1 to 10 Hz figure assumes a refresh every
+1.0215 ms (1 ms of sleep and the refresh), the longest interval this datasheet allows. Without refreshes
+it is 37.2, 36.4 and 39.2 uV rms at tt, slow_cold and fast_hot, dominated by the flicker noise of the
+thick-oxide input pair. Both come from .noise, because ngspice's devices are silent in transient, and
+they apply while READY is high (VOUT follows VCM for the 16 us of sampling).
+
+The sequencer holds 271 cells in 3336.7 um2 after the stock OpenROAD flow, with its clock gate kept as one
+sg13g2_lgcp_1. Its worst setup slack is 148.55 ns and its worst hold slack 0.108 ns over the slow and
+fast Liberty corners with a 5% derate, at the 250 ns clock, and the route has no violation.
+
+.. image:: javal_wake.png
+   :alt: wake from EN at the three corners
+
+.. image:: javal_loop_gain.png
+   :alt: read and sampling loop gain and phase at 0, 20 and 50 pF
+
+.. image:: javal_transfer.png
+   :alt: trim transfer at the three corners
+
+.. image:: javal_hold.png
+   :alt: held output over the short and long sleeps at 70 C
+
+.. image:: javal_noise.png
+   :alt: output noise density at tt
+
+Model
+-----
+
+javal/model.py predicts what a transient cannot show: the spread of the held error from the noise that
+each refresh freezes, the error after long sleeps, and records of many refreshes. The model testbench
+(``python3 -m javal.model_runs``, the model row) takes every parameter from block runs at the same corner
+on the extracted core, and never from the wake that it is compared with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - Term
+     - Equation
+     - Parameter run
+   * - EN to the shifted enables
+     - measured
+     - phase input to buf_on_h, in a wake of bias, buffer and S_read with the output held
+   * - Bias start and gate hold-off
+     - measured
+     - the same run: nb, then gp and gn, within 10% of their swing
+   * - Slew
+     - (VOUT − e_lin)/SR, with e_lin = SR/ω_c
+     - SR from a 0.8 V step of the awake buffer through a bench capacitor on fs
+   * - Settling
+     - ln(e_lin/(ε √(1 − ζ²)))/(ζω_n), ζ and ω_n from ω_c and the phase margin of a two-pole loop
+     - read loop at 20 pF, stability testbench
+   * - Held step
+     - Δfs + Δ(fb − fs) − ΔV_CF across the hold edge
+     - a refresh with phase sources, fs, fb and cfb before samp falls and 4 us after S_read closes
+   * - Trim residual
+     - held step less the nearest whole number of 0.25 mV steps
+     - held step
+   * - Sampled noise
+     - one Gaussian draw a refresh
+     - noise testbench, sampled_uv_rms
+   * - Droop
+     - output-referred drift, (shift after 320 us − shift after 20 us)/300 us
+     - a 20 us and a 320 us sleep at 70 C; fs and fb drifts printed as diagnostics
+   * - Wake residual 5 us after EN
+     - e_lin e^(−ζω_n t)/√(1 − ζ²), t counted from the end of the slew, for a wake from 0 V
+     - all of the above
+
+The model's wake agrees with the transistors within 3.8% at tt, 7.9% at slow_cold and 4.8% at fast_hot, against the 15% of its row.
+Beside it, the model and the transistors on the held error at code 16, the droop and the slew rate:
+
+.. include:: model_results.rst
+
+- The wake intervals at tt are 0.003 us to the shifted enables, 0.055 us of bias start, 0.173 us of
+  hold-off, 0.812 us of slew and 1.130 us of settling, against 2.259 us on transistors. At slow_cold
+  the model is 0.24 us short, most likely because the bias and the gates start together in the chip
+  while the model adds their intervals from a run where they overlap less.
+- The held step is measured in a block run and split into the step of fs, the change of the buffer's
+  input difference and the step across CF; it is not predicted from the switch charge (design review
+  M5). The trim testbench programs at 27 C and 3.3 V, as production does, while the model's runs are at
+  the corner's own temperature and supplies, so the two compare like for like only at tt.
+- The droop comes from a 20 us and a 320 us sleep at 70 C, against the droop testbench's 20 us and
+  1.1 ms, and agrees within 7%.
+- The model's slew rate comes from a 0.8 V step of the awake buffer, the wake testbench's slope from a
+  wake from 0 V, so the two differ most where the output stage is slowest to start (fast_hot).
+
+Error budget
+------------
+
+The error 5 us after a wake that follows 1 ms of sleep, at the worst corner of the model's records, with
+the sampled noise at 3 sigma:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Term
+     - mV
+     - Source
+   * - Trim quantisation and held step after trim
+     - 0.012
+     - model, fast_hot
+   * - Sampled noise at 3 sigma (84.4 uV rms)
+     - 0.253
+     - model from .noise, fast_hot
+   * - Droop over 1 ms at 70 C
+     - 0.045
+     - model, fast_hot (0.076 at slow_cold)
+   * - Wake residual 5 us after EN, from 0 V
+     - 0.000
+     - model, fast_hot
+   * - Mismatch, worst of 10 samples with trim reapplied
+     - 0.028
+     - trim testbench, tt, CI
+   * - Sum
+     - 0.338
+     - against 1.5 mV
+
+The worst single error of the model's 1000 cycles at fast_hot is −0.36 mV, and the longest sleep whose
+budget stays within 1.5 mV is 27 ms at fast_hot and 16 ms at slow_cold.
+
+The transient of the whole macro with its sequencer (cycle row) reads 0.039, 0.118 and 0.082 mV at tt, slow_cold and fast_hot for the same case, with
+the sampled noise absent because ngspice's devices are silent in transient.
+
+.. include:: records.rst
+
+VREF range
+----------
+
+VREF may be set from 0.8 to 2.0 V with VCM at VREF + 0.4 V. The trim step scales with VREF (0.17 mV at
+0.8 V, 0.43 mV at 2.0 V) and the production procedure scales its designed step the same way. With the
+enlarged sampling Miller pair, the trim testbench at the VREF corners reads a held error after trim of
+0.0008 and 0.43 mV at slow_cold with VREF 0.8 and 2.0 V, and 0.031 and 0.024 mV at fast_hot
+(``signoff sim benches/crossed.toml trim``, run once outside CI). At slow_cold with VREF 1.6 V or more the
+first refresh after reset does not settle in its 16 us, because the loop slews from 0 V with the pair
+in (design review M1). A second refresh settles, so the first refresh after reset must be followed by
+another before the output is used or trimmed at such a VREF.
+
+What was not simulated
+----------------------
+
+- The noise of the clocked circuit in transient. ngspice has no periodic noise analysis and its devices
+  are silent in transient, so every noise figure is an estimate from .noise.
+- Mismatch beyond the ten-sample trim row at tt. The other rows are run without mismatch.
+- Wire resistance, and the layout of javal_bias, javal_drive, javal_buffer and the sequencer. Only the
+  core is drawn, and it is extracted for capacitance only.
+- The sequencer's gate delays in the analog runs. The co-simulation runs the RTL in Icarus behind ideal
+  bridges and the kit's buffers; the gate netlist runs the same testbench without timing.
+- Leakage of the cap_cmim dielectric and its dielectric absorption, which the kit's model lacks.
+- Temperatures outside 0 to 70 C, supply ramps other than the startup testbench's, ESD and substrate
+  coupling from the rest of the chip.
+- The records of many refreshes, which come from the model alone.
