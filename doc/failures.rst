@@ -190,6 +190,11 @@ Model droop read too soon after S_read
    against the droop testbench's 0.029 mV/ms, because the tail of the read loop's settling entered the
    first shift. The run now reads the output 9 us after S_read, as the droop testbench does.
 
+Logic testbench's exit status hid its figure
+   The sequencer testbench exits 1 when it counts failures, and signoff took that exit as a run with no
+   value, so the planted RTL fault was reported as not caught (CI of cba207c). The logic command now
+   fails only on another status (a compile error, a crash), and the failure count is read as the figure.
+
 Planted compensation fault that stopped the model
    A first compensation fault drew the read loop's Miller capacitors at a hundredth of their value. The
    stability row failed, but the loop oscillated and the model testbench stopped at its block run, so no
