@@ -41,7 +41,7 @@ logic_gates: $(SEQ)/javal_seq_gates.json tests/logic/tb_javal_seq.sv
 # CORE LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/javal_core.mag
+layout: build/core/javal_core.spice
 
 # Magic's batch mode exits 0 after a Tcl error, so the log decides.
 build/layout/javal_core.mag: layout/javal_core.tcl
@@ -49,6 +49,12 @@ build/layout/javal_core.mag: layout/javal_core.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
 	@if grep -i "error" build/layout/magic.log; then rm -f $@; false; fi
+
+# The testbenches simulate the extraction with its parallel cap_cmim units merged per plate
+# (signoff's extracted key); the raw extraction is taken with that key empty.
+build/core/javal_core.spice: build/layout/javal_core.mag javal/extracted.py
+	signoff extract signoff/javal_core.toml javal_core -D core_netlist= --out build/core/signoff --to build/core/raw
+	python3 -m javal.extracted build/core/raw/javal_core.spice $@
 
 # doc/javal_core_layout.png is made here from the GDS that signoff's extraction writes
 layout_png: layout
@@ -98,4 +104,4 @@ corners: all
 	python3 -m javal.corners
 
 clean:
-	rm -rf $(SEQ) build/layout build/corners build/flow build/plots build/records
+	rm -rf $(SEQ) build/layout build/core build/corners build/flow build/plots build/records

@@ -37,11 +37,11 @@ xdischarge VOUT discharge 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p p
 vdischarge discharge 0 PWL(0 0 1172u 0 1172.1u {vdd} 1188u {vdd} 1188.1u 0
 + 1202u 0 1202.1u {vdd} 2298u {vdd} 2298.1u 0)
 
-.tran 1u 2310u uic
+.tran 1u 2310u 0 0.25u uic
 .control
-save v(VOUT) v(read) v(xdut.xcore.fb) v(xdut.xcore.fs) v(xdut.xcore.ms) v(xdut.xcore.mb) v(xdut.xcore.mt)
+save v(VOUT) v(read) v(xdut.xcore.fb) v(xdut.xcore.fs) v(xdut.xcore.ms) v(xdut.xcore.mb) v(xdut.xcore.mt) v(xdut.xcore.t)
 run
 let fbfs = v(xdut.xcore.fb) - v(xdut.xcore.fs)
-wrdata droop.txt v(VOUT) v(read) fbfs v(xdut.xcore.fs) v(xdut.xcore.ms) v(xdut.xcore.mb) v(xdut.xcore.mt)
+wrdata droop.txt v(VOUT) v(read) fbfs v(xdut.xcore.fs) v(xdut.xcore.ms) v(xdut.xcore.mb) v(xdut.xcore.mt) v(xdut.xcore.t) v(xdut.xcore.fb)
 .endc
 .end

@@ -22,7 +22,7 @@ vvcm vcm_src 0 {1.6}
 vvtgt vtgt_src 0 {1.2}
 
 * the second ripple period is analysed
-.tran 1u 2.03m uic
+.tran 1u 2.03m 0 0.25u uic
 .control
 save v(VOUT) v(AVDD)
 run

@@ -35,7 +35,7 @@ vrst RST_N 0 PWL(0 0 1.498u 0 1.5u {dvdd})
 ven EN 0 PWL(0 0 1.998u 0 2u {dvdd})
 vrefresh REFRESH 0 0
 
-.tran 1u 60u uic
+.tran 1u 60u 0 0.25u uic
 .control
 save i(vavdd) i(vdvdd) i(vdvdd_seq)
 run

@@ -24,7 +24,7 @@ vvtgt vtgt_src 0 {1.2}
 xdischarge VOUT discharge 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
 vdischarge discharge 0 PWL(0 0 32u 0 32.1u {vdd} {t_wake-2u} {vdd} {t_wake-1.9u} 0)
 
-.tran 1u {t_wake+14u} uic
+.tran 1u {t_wake+14u} 0 0.25u uic
 .control
 save v(VOUT) v(EN)
 run

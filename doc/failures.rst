@@ -257,11 +257,23 @@ mt beside po
    mt's track ran 1.6 um from po's for about 60 um (5.8 fF), and po moves at the hold edge. mt now runs
    between the static rails, at 0.5 fF.
 
-Droop on the extracted core
-   The droop testbench reads 0.032 mV/ms at tt and 70 C on the extracted core against 0.0066 mV/ms on
-   the schematic in the same run. Removing all wiring capacitance, the cfb coupling or the fs and fb
-   wiring from the extracted netlist changed it by less than 15%, and so did the schematic's junction
-   areas on the extracted devices and a tighter reltol, while the schematic with the pairs split into
-   halves stayed at 0.0066. The figure is the small remainder after the fs and fb drifts cancel, and the
-   cause is not found. At its worst corner (slow_cold, 0.077 mV/ms) it is still 6 times inside the row
-   and inside the stretch row, so no change was made.
+Droop on the extracted core was the integration's
+   The droop testbench read 0.032 mV/ms at tt and 70 C on the extracted core against 0.0066 mV/ms on
+   the schematic, and removing wiring, junction areas or tightening reltol did not move it. The cause
+   was the netlist. Magic extracts the trim array as 47 separate 2 um cap_cmim units on t, and each kit
+   cap_cmim is a 55 mOhm resistor in series with its plate. On that netlist ngspice's integration does
+   not keep the charge of the floating node t: at slow_cold and 0 C, where nothing leaks measurably, t
+   ramped 6.9 mV/ms, and the output, which sees 1.2% of t through Cc, 0.079 mV/ms. The ramp did not move
+   with abstol, chgtol or reltol, but it moved with the method and the largest step. The benches now
+   simulate the extraction with the parallel units merged per plate (javal/extracted.py, signoff's
+   extracted key), with gear integration and a largest step of 0.25 us in every transient. The hold
+   row at 0 C (hold_drift) now reads at most 0.0084 mV/ms, and droop at 70 C reads 0.006 mV/ms at
+   every corner (droop testbench, extracted, run before CI).
+
+Supply rejection read a ramp as ripple
+   The PSRR measure took one Fourier bin over one ripple period with nothing removed, so a slope of the
+   held output read as ripple. At slow_cold the extracted core's ramp gave 27.0 uV of output "ripple"
+   and 51.4 dB. Taking the ramp out first is no cure, because over one period the fitted ramp absorbs
+   61% of a sine that is odd about the window's centre. The measure now fits the level, a ramp and the
+   window's harmonics up to the eighth of the tone in one least-squares solve. On the same records it
+   reads 62.3 dB at slow_cold.

@@ -96,6 +96,27 @@ def mean(times, values, start, stop):
     return area / (stop - start)
 
 
+def slope(times, values, start, stop):
+    """Least-squares slope of the record between start and stop, in units per second.
+
+    The record is sampled on an even grid first, so the dense points around an edge weigh no more than the rest.
+    """
+    times, values = _record(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError("the slope window lies outside the record")
+    count = 1001
+    grid = [start + (stop - start) * index / (count - 1) for index in range(count)]
+    levels, position = [], 1
+    for at in grid:
+        while position < len(times) - 1 and times[position] < at:
+            position += 1
+        share = (at - times[position - 1]) / (times[position] - times[position - 1])
+        levels.append(values[position - 1] + share * (values[position] - values[position - 1]))
+    middle, average = (start + stop) / 2, sum(levels) / count
+    return (sum((at - middle) * (level - average) for at, level in zip(grid, levels))
+            / sum((at - middle) ** 2 for at in grid))
+
+
 def droop_per_ms(shift_short, shift_long, extra_sleep_s):
     """Output drift per ms of sleep (mV/ms) from the shifts of the settled output over a short and a longer sleep.
 

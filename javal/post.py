@@ -47,17 +47,31 @@ def wake(folder):
     print(f"settled_v = {final:.6f}")
 
 
+HARMONICS = 8  # the window's harmonics fitted, in multiples of the tone
+
+
 def tone(times, values, frequency, start, stop):
-    """Amplitude of one frequency over a whole number of its periods (peak volts)."""
+    """Amplitude of one frequency over a whole number of its periods (peak volts).
+
+    The level, a ramp and the window's sines and cosines up to the eighth harmonic of the tone are fitted
+    together in one least-squares solve. Taking the ramp out first would absorb most of a sine that is
+    odd about the window's centre (61% over one period), and a ramp fitted without the harmonics takes
+    part of each of them into the tone.
+    """
     times, values = measure._record(times, values)
     periods = math.floor((stop - start) * frequency + 1e-9)
     if periods < 1 or start < times[0] or start + periods / frequency > times[-1] * (1 + 1e-12):
         raise measure.MeasureError("the window holds no whole period inside the record")
     samples = 20000
-    grid = start + (numpy.arange(samples) + 0.5) * periods / frequency / samples
+    span = periods / frequency
+    grid = start + (numpy.arange(samples) + 0.5) * span / samples
     level = numpy.interp(grid, times, values)
-    phase = 2 * math.pi * frequency * grid
-    return float(numpy.hypot(numpy.mean(level * numpy.sin(phase)), numpy.mean(level * numpy.cos(phase))) * 2)
+    columns = [numpy.ones(samples), (grid - start) / span - 0.5]
+    for harmonic in range(1, HARMONICS * periods + 1):
+        phase = 2 * math.pi * harmonic * (grid - start) / span
+        columns += [numpy.sin(phase), numpy.cos(phase)]
+    fit = numpy.linalg.lstsq(numpy.column_stack(columns), level, rcond=None)[0]
+    return float(numpy.hypot(fit[2 * periods], fit[2 * periods + 1]))
 
 
 def sleeps(times, awake, high):
@@ -78,9 +92,13 @@ def settled(times, vout, at):
     return measure.mean(times, vout, at + 7e-6, at + 8e-6)
 
 
+DRIFT_LEAD = 50e-6  # a floating node's drift is fitted from this long after a sleep starts
+DRIFT_TAIL = 5e-6  # until this long before it ends
+
+
 def droop(folder):
     """Change of the settled output between a short and a long sleep, floating and pulled, per ms."""
-    names = ["VOUT", "read", "fbfs", "fs", "ms", "mb", "mt"]
+    names = ["VOUT", "read", "fbfs", "fs", "ms", "mb", "mt", "t", "fb"]
     times, columns = measure.read_table(folder / "droop.txt", names)
     vout = columns["VOUT"]
     found = sleeps(times, columns["read"], logic_high())
@@ -89,7 +107,7 @@ def droop(folder):
     first = measure.mean(times, vout, 27e-6, 28e-6)
     levels = [settled(times, vout, rise) for _, rise in found]
     lengths = [rise - fall for fall, rise in found]
-    figures = {}
+    figures, drifts = {}, {"t": [], "fs": [], "fb": []}
     for label, (short, long), before in (("float", (0, 1), first), ("pulled", (2, 3), levels[1])):
         shift_short = levels[short] - before
         shift_long = levels[long] - levels[short]
@@ -100,7 +118,15 @@ def droop(folder):
         for node in ("ms", "mb", "mt"):
             offset = measure.value_at(times, columns[node], rise - 10e-9) - measure.value_at(times, columns["fs"], rise - 10e-9)
             print(f"{node}_minus_fs_{label}_mv = {offset * 1e3:.3f}")
+        fall, rise = found[long]
+        for node in ("t", "fs", "fb"):
+            # V/s is mV/ms
+            drift = measure.slope(times, columns[node], fall + DRIFT_LEAD, rise - DRIFT_TAIL)
+            print(f"{node}_drift_{label}_mv_per_ms = {drift:.5f}")
+            drifts[node].append(drift)
     print(f"droop_mv_per_ms = {max(abs(value) for value in figures.values()):.5f}")
+    for node in ("t", "fs"):
+        print(f"{node}_drift_mv_per_ms = {max(abs(value) for value in drifts[node]):.5f}")
 
 
 def psrr(folder):

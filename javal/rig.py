@@ -15,6 +15,9 @@ PIN_EDGE = 3e-9
 VTGT = float(os.environ.get("SIGNOFF_VREF", "1.2"))
 VCM = VTGT + 0.4
 PRODUCTION = {"vdd": 3.3, "dvdd": 1.2, "temp": 27.0}  # conditions of the production trim
+# Every transient of the project steps at most 0.25 us, with gear integration: with longer steps the
+# floating storage nodes lose charge in the integration itself (the hold run at 0 C shows it).
+LARGEST_STEP = 0.25e-6
 
 
 def clock_edge(after):
@@ -154,7 +157,7 @@ def deck(name, stimulus, code, vectors, record, production=False, temp=None):
         *stimulus.extra,
         # The run starts from zero as the chip powers up: the operating point of the whole macro with its
         # floating storage nodes does not converge reliably, and the power-up is the real start anyway.
-        f".tran 1u {stimulus.stop:.12g} uic",
+        f".tran 1u {stimulus.stop:.12g} 0 {LARGEST_STEP:.12g} uic",
         ".control",
         "save " + " ".join(probe(vector) for vector in vectors),
         "run",

@@ -464,9 +464,9 @@ pair_device m2_a 1 4 [expr {$axis - 3.09}] dn fb tail
 pair_device m2_b 1 4 [expr {$axis + 3.09}] tail fb dn
 pair_device m1_b 1 4 [expr {$axis + 9.27}] tail fs dp
 
-# Magic extracts a dummy half, with both sides on gtail, as one merged terminal plus a copy of no
-# length. The first half found takes gtail's Metal1 area as its source junction and the other takes
-# none. No drawing of a device with source and drain on one net avoids it.
+# Magic extracts a device with both sides on one net as one merged terminal. The first mgd half found
+# takes gtail's Metal1 area as its junction and the other none, whatever the drawing, so
+# javal/extracted.py clears both and the kit computes one drawn diffusion a side.
 pair_device mg1_a 0.75 6 [expr {$axis - 25.62}] gdrain fs gtail
 pair_device mgd_a 0.75 6 [expr {$axis - 17.44}] gtail fb gtail
 pair_device mgd_b 0.75 6 [expr {$axis + 17.44}] gtail fb gtail
