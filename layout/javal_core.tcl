@@ -173,7 +173,7 @@ set ay 55.0
 set ty 139.5
 
 # Metal4 channel on the left edge, one line per net shared by both switch bands
-set chan_nets {AVSS AVDD VOUT VTGT VG samp_h samp_hb guard_h guard_hb apply_h apply_hb
+set chan_nets {AVSS VG AVDD VOUT VTGT samp_h samp_hb guard_h guard_hb apply_h apply_hb
     sel0_h sel0_hb sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb}
 array set chan {}
 set x 2.0
