@@ -24,9 +24,9 @@ vph_tgt ph_tgt 0 PWL(0 0 1.998u 0 2u {dvdd} 18.748u {dvdd} 18.75u 0)
 vph_read ph_read 0 PWL(0 0 18.998u 0 19u {dvdd} 30.248u {dvdd} 30.25u 0 49.998u 0 50u {dvdd}
 + 60.248u {dvdd} 60.25u 0 1159.998u 0 1160u {dvdd} 1170.248u {dvdd} 1170.25u 0 1189.998u 0 1190u {dvdd}
 + 1200.248u {dvdd} 1200.25u 0 2299.998u 0 2300u {dvdd})
-vph_guard ph_guard 0 PWL(0 0 18.248u 0 18.25u {dvdd} 29.998u {dvdd} 30u 0 54.498u 0 54.5u {dvdd}
-+ 59.998u {dvdd} 60u 0 1164.498u 0 1164.5u {dvdd} 1169.998u {dvdd} 1170u 0 1194.498u 0 1194.5u {dvdd}
-+ 1199.998u {dvdd} 1200u 0 2304.498u 0 2304.5u {dvdd})
+vph_guard ph_guard 0 PWL(0 0 18.248u 0 18.25u {dvdd} 29.998u {dvdd} 30u 0 53.498u 0 53.5u {dvdd}
++ 59.998u {dvdd} 60u 0 1163.498u 0 1163.5u {dvdd} 1169.998u {dvdd} 1170u 0 1193.498u 0 1193.5u {dvdd}
++ 1199.998u {dvdd} 1200u 0 2303.498u 0 2303.5u {dvdd})
 
 * VCM and VTGT are removed after the refresh and stay away
 vvcm vcm_src 0 PWL(0 1.6 31u 1.6 32u 0)

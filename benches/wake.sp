@@ -26,8 +26,9 @@ vdischarge discharge 0 PWL(0 0 32u 0 32.1u {vdd} {t_wake-2u} {vdd} {t_wake-1.9u}
 
 .tran 1u {t_wake+14u} uic
 .control
-save v(VOUT) v(EN)
+save v(VOUT) v(EN) v(READY)
 run
 wrdata wake.txt v(VOUT) v(EN)
+wrdata wake_ready.txt v(READY)
 .endc
 .end

@@ -44,13 +44,13 @@ def refresh():
 
 
 def sleeps(phases, first, lengths, bias_sleeps):
-    """Sleeps from 'first' on, 10 us apart: guard opens, the rest a clock later; guard closes 4.5 us after each wake."""
+    """Sleeps from 'first' on, 10 us apart: guard opens, the rest a clock later; guard closes 3.5 us after each wake."""
     awake = ["buf_on", "read"] + (["bias_on"] if bias_sleeps else [])
     start, wakes = first, []
     for length in lengths:
         for name in awake:
             phases[name] += [(start + rig.STEP, 0), (start + length, 1)]
-        phases["guard"] += [(start, 0), (start + length + 4.5e-6, 1)]
+        phases["guard"] += [(start, 0), (start + length + rig.WAKE_GUARD, 1)]
         wakes.append((start + rig.STEP, start + length))
         start += length + 10e-6
     return wakes

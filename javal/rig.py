@@ -53,6 +53,7 @@ PHASES = ["bias_on", "buf_on", "samp", "guard", "tgt", "trim_apply", "read"]
 STEP = 250e-9  # one sequencer clock between the moves of the hold edge
 SAMPLING = 16e-6
 SETTLE = 4e-6
+WAKE_GUARD = 14 * STEP  # a wake's guards close 3.5 us after EN at the earliest, 1 us before READY
 
 
 def refresh_phases(start):

@@ -19,6 +19,7 @@ module javal_seq (
     localparam int SAMPLE_CLOCKS = 64;  // 16 us at 4 MHz
     localparam int SETTLE_CLOCKS = 16;  // 4 us
     localparam int WAKE_CLOCKS   = 17;  // READY 4.5 to 4.75 us after the EN pin
+    localparam int GUARD_LEAD    = 4;   // guards close 1 us before READY
 
     typedef enum logic [2:0] {
         IDLE, START, SAMPLE, HOLD, SETTLE, WAKE, AWAKE, SLEEP
@@ -165,15 +166,21 @@ module javal_seq (
                         end else
                             count <= count + 7'd1;
 
+                    // The guards close once the guard follower has settled, early enough that the
+                    // kick their closing gives an unloaded VOUT has died out before READY. EN falling
+                    // after that opens them first, as it does from AWAKE.
                     WAKE:
-                        if (!en_sync)
+                        if (!en_sync) begin
                             state <= SLEEP;
-                        else if (count == 7'(WAKE_CLOCKS - 1)) begin
+                            guard <= 1'b0;
+                        end else if (count == 7'(WAKE_CLOCKS - 1)) begin
                             state      <= AWAKE;
-                            guard      <= 1'b1;
                             ready_hold <= 1'b1;
-                        end else
+                        end else begin
                             count <= count + 7'd1;
+                            if (count == 7'(WAKE_CLOCKS - 1 - GUARD_LEAD))
+                                guard <= 1'b1;
+                        end
 
                     AWAKE:
                         if (!en_sync) begin

@@ -54,6 +54,6 @@ def test_each_sleep_opens_the_guard_a_clock_ahead():
         return [number for pair in pairs for number in pair]
 
     assert flat(wakes) == pytest.approx([30.25e-6, 50e-6, 60.25e-6, 360e-6])
-    assert flat(phases["guard"][-2:]) == pytest.approx([60e-6, 0, 364.5e-6, 1])
+    assert flat(phases["guard"][-2:]) == pytest.approx([60e-6, 0, 363.5e-6, 1])
     assert flat(phases["read"][-2:]) == pytest.approx([60.25e-6, 0, 360e-6, 1])
     assert phases["bias_on"] == [(0, 0), (model_runs.BIAS_ON, 1)]

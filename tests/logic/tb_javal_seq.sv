@@ -3,6 +3,10 @@
 module tb_javal_seq;
 
     localparam realtime PERIOD = 250.0;
+    // The guards close a fixed number of clocks after EN is captured on a wake, and the kick they
+    // give an unloaded VOUT (about 0.1 us long) must have settled by READY.
+    localparam int GUARD_CLOCKS = 14;
+    localparam realtime GUARD_MARGIN = 1000.0;
     localparam int BIAS = 7, BUF = 6, SAMP = 5, GUARD = 4, TGT = 3, APPLY = 2, READ = 1, READY = 0;
 
     logic CLK = 1'b0;
@@ -105,6 +109,16 @@ module tb_javal_seq;
         check(falls[index] != count_before, $sformatf("%s: %s did not fall", what, names[index]));
     endtask
 
+    // Guards closed once on a wake, after the follower has settled and at least GUARD_MARGIN before READY
+    task automatic check_wake_guard(input realtime en_rose, input int guard_rises, input string what);
+        check(rises[GUARD] == guard_rises + 1 && guard, $sformatf("%s: guard closes once and stays closed", what));
+        check_time(rose[GUARD] - en_rose, GUARD_CLOCKS * PERIOD, (GUARD_CLOCKS + 1) * PERIOD,
+                   $sformatf("%s: EN to guard close", what));
+        check(rose[READY] - rose[GUARD] >= GUARD_MARGIN - 0.001,
+              $sformatf("%s: guard closes %0.3f ns before READY, less than %0.3f", what,
+                        rose[READY] - rose[GUARD], GUARD_MARGIN));
+    endtask
+
     task automatic pulse_refresh(input realtime width);
         REFRESH = 1'b1;
         #(width);
@@ -133,24 +147,33 @@ module tb_javal_seq;
     // Wake from sleep with EN at the given phase after a clock edge.
     task automatic wake_at(input realtime phase, input string what);
         realtime en_rose, delay;
+        int guard_rises;
         after_edge(phase);
         EN = 1'b1;
         en_rose = $realtime;
+        guard_rises = rises[GUARD];
         #0.01;
-        check(bias_on && buf_on && read, $sformatf("%s: bias_on, buf_on and read follow EN at once", what));
+        check(bias_on && buf_on && read && !guard, $sformatf("%s: bias_on, buf_on and read follow EN at once, guard open", what));
         wait_rise(READY, 6000.0, what);
         delay = rose[READY] - en_rose;
-        $display("wake, %-34s EN to READY %0.3f us", what, delay / 1000.0);
+        $display("wake, %-34s EN to guard %0.3f us, to READY %0.3f us", what, (rose[GUARD] - en_rose) / 1000.0,
+                 delay / 1000.0);
         check_time(delay, 4500.0, 4750.0, $sformatf("%s: EN to READY", what));
-        check(rose[GUARD] == rose[READY], $sformatf("%s: guard closes with READY", what));
+        check_wake_guard(en_rose, guard_rises, what);
     endtask
 
     // Wake from sleep and drop EN the given number of clocks later, before READY. The sequencer
-    // must go to sleep from the wake count with guard left open and READY low, dropping the
-    // enables and read a clock after it sees EN low.
+    // must go to sleep from the wake count with READY low. Guards that have closed open first, and
+    // the enables and read drop a clock after the sequencer sees EN low.
     task automatic wake_abort_at(input int clocks, input realtime phase, input string what);
         realtime en_fell;
         int guard_rises, ready_rises, hold_rises;
+        bit closed_at_edge, closes;
+
+        // Counting from the clock before the EN rise, the guards close on clock GUARD_CLOCKS + 1,
+        // and EN low reaches the state machine on clock clocks + 3.
+        closed_at_edge = clocks >= GUARD_CLOCKS + 1;
+        closes = clocks + 3 > GUARD_CLOCKS + 1;
         after_edge(phase);
         EN = 1'b1;
         guard_rises = rises[GUARD];
@@ -163,14 +186,20 @@ module tb_javal_seq;
         EN = 1'b0;
         en_fell = $realtime;
         #0.01;
-        check(bias_on && buf_on && read && !guard && !ready,
-              $sformatf("%s: enables and read held, guard open at the EN edge", what));
+        check(bias_on && buf_on && read && guard == closed_at_edge && !ready,
+              $sformatf("%s: enables and read held, guard %s at the EN edge", what,
+                        closed_at_edge ? "closed" : "open"));
         wait (!bias_on);
         #0.01;
         check_time(fell[BIAS] - en_fell, 3 * PERIOD, 4 * PERIOD, $sformatf("%s: EN to bias off", what));
         check(fell[BUF] == fell[BIAS], $sformatf("%s: buf_on falls with bias_on", what));
         check(fell[READ] == fell[BIAS], $sformatf("%s: read opens with bias_on", what));
-        check(rises[GUARD] == guard_rises, $sformatf("%s: guard stays open", what));
+        if (closes) begin
+            check(rises[GUARD] == guard_rises + 1, $sformatf("%s: guard closes once", what));
+            check_time(fell[GUARD] - en_fell, 2 * PERIOD, 3 * PERIOD, $sformatf("%s: EN to guard open", what));
+            check_time(fell[BIAS] - fell[GUARD], PERIOD, PERIOD, $sformatf("%s: guard open to bias off", what));
+        end else
+            check(rises[GUARD] == guard_rises, $sformatf("%s: guard stays open", what));
         check(rises[READY] == ready_rises && ready_hold_rises == hold_rises,
               $sformatf("%s: READY never rises", what));
         check_rest(what);
@@ -300,7 +329,7 @@ module tb_javal_seq;
     // SEQUENCE
     initial begin
         realtime en_rose;
-        int samp_rises;
+        int samp_rises, guard_rises, ready_rises;
         bit stayed_low;
 
         phases = '{1.0, PERIOD - 1.0, 60.0, 125.0, 190.0, 0.01, PERIOD - 0.01};
@@ -345,6 +374,12 @@ module tb_javal_seq;
         #2000;
         wake_abort_at(8, 190.0, "wake abort, mid count");
         #2000;
+        wake_abort_at(GUARD_CLOCKS - 2, 125.0, "wake abort, seen on the guard clock");
+        #2000;
+        wake_abort_at(GUARD_CLOCKS - 1, PERIOD - 1.0, "wake abort, seen after the guard clock");
+        #2000;
+        wake_abort_at(GUARD_CLOCKS + 1, 1.0, "wake abort, guard closed at the EN edge");
+        #2000;
         wake_abort_at(16, 1.0, "wake abort, last count clock early");
         #2000;
         wake_abort_at(16, PERIOD - 1.0, "wake abort, last count clock late");
@@ -366,6 +401,16 @@ module tb_javal_seq;
         join_none
         refresh_checked("refresh while awake");
         check_time(rose[SAMP] - fell[READ], PERIOD, PERIOD, "refresh while awake: read opens a clock before samp");
+
+        // Refresh in a wake after its guards have closed
+        sleep_at(160.0, "sleep before a wake with REFRESH");
+        #2000;
+        after_edge(60.0);
+        EN = 1'b1;
+        ready_rises = rises[READY];
+        wait_rise(GUARD, 4000.0, "wake with REFRESH");
+        refresh_checked("refresh after the guards closed in a wake");
+        check(rises[READY] == ready_rises + 1, "refresh after the guards closed in a wake: READY rises once, after it");
 
         // Abort 8 us into sampling
         after_edge(70.0);
@@ -469,11 +514,13 @@ module tb_javal_seq;
         repeat (3) @(posedge CLK);
         #20 EN = 1'b1;
         en_rose = $realtime;
+        guard_rises = rises[GUARD];
         wait_rise(READY, 6000.0, "pending three clocks");
         check_time(en_sync_rose - refresh_sync_rose, 3 * PERIOD, 3 * PERIOD,
                    "pending three clocks: EN synchronised after REFRESH");
         check(rises[SAMP] == samp_rises && !samp, "pending three clocks: REFRESH dropped");
         check_time(rose[READY] - en_rose, 4500.0, 4750.0, "pending three clocks: plain wake");
+        check_wake_guard(en_rose, guard_rises, "pending three clocks");
         sleep_at(110.0, "sleep after pending three clocks");
         #2000;
 
@@ -485,10 +532,12 @@ module tb_javal_seq;
         after_edge(80.0);
         EN = 1'b1;
         en_rose = $realtime;
+        guard_rises = rises[GUARD];
         #3000;
         check(rises[SAMP] == samp_rises && !samp, "REFRESH with EN low: ignored");
         wait_rise(READY, 3000.0, "REFRESH with EN low");
         check_time(rose[READY] - en_rose, 4500.0, 4750.0, "REFRESH with EN low: plain wake");
+        check_wake_guard(en_rose, guard_rises, "REFRESH with EN low");
 
         // Reset during a refresh
         after_edge(33.0);
