@@ -11,7 +11,7 @@ vdvdd DVDD 0 PWL(0 0 1u {dvdd})
 * PHASES
 * The sequencer's order and spacing, from bench sources. A refresh samples from 2 us to 18 us and closes
 * read at 19 us. Sleeps of 20 us and 1.1 ms follow, first with VOUT floating, then pulled to AVSS:
-* guard opens at each sleep, read and the enables one clock later, guard closes 4.5 us after a wake.
+* guard opens at each sleep, read and the enables one clock later, guard closes 3.5 us after a wake.
 vph_bias_on ph_bias_on 0 PWL(0 0 1.998u 0 2u {dvdd} 30.248u {dvdd} 30.25u 0 49.998u 0 50u {dvdd}
 + 60.248u {dvdd} 60.25u 0 1159.998u 0 1160u {dvdd} 1170.248u {dvdd} 1170.25u 0 1189.998u 0 1190u {dvdd}
 + 1200.248u {dvdd} 1200.25u 0 2299.998u 0 2300u {dvdd})

@@ -6,8 +6,8 @@ locked rows. Their nine findings are kept below with the fix taken and the run t
 review of the plan added four cases on the sequencer and the trim array. Unless a line says otherwise, a
 figure in the first two tables comes from the ``signoff run signoff/javal.toml`` that ``.ci/run`` made in
 a clean clone when the macro first landed, on the schematic (transistors with estimated wire loads and
-estimated cap_cmim bottom plates), and "(droop, fast_hot)" names the testbench and the corner. The last
-two tables give figures from the extracted core.
+estimated cap_cmim bottom plates), and "(droop, fast_hot)" names the testbench and the corner. The later
+tables give figures from the extracted core.
 
 First review
 ------------
@@ -380,3 +380,115 @@ and M2 are open: the delayed closing tried for them failed in CI (doc/failures.r
      - None. The effect on the held charge was estimated at about 1 uV and not measured.
      - none
      - none
+
+Review of the landed macro: held charge and READY
+-------------------------------------------------
+
+The landed macro (commit be77a0a) was reviewed from a clean-clone ``.ci/run``, its netlists and
+waveforms, and reruns with parts of the extracted netlist changed or at other loads (X1 to X6). X7 was
+found while X5 was settled. A review of the changed plan (drawn blocks, held charge, READY) found D1 to
+D5, of which D1, D2 and D5 bear on this work; D3 and D4 concern the buffer's layout and are taken when it
+is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/javal.toml`` in
+``.ci/run`` on the extracted core, with the other three blocks as schematics (CI, named in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - X1
+     - The droop and PSRR figures were an artifact of the floating trim node. Magic gives t 47 separate
+       2 um cap_cmim units, each a kit subcircuit with a 55 mOhm series resistor, and on that netlist
+       ngspice does not keep t's charge: at slow_cold and 0 C t ramped 6.9 mV/ms and the output
+       0.079 mV/ms. The ramp moved with the method and the largest step, not with the tolerances.
+     - high
+     - The testbenches simulate the extraction with the parallel units merged per plate
+       (``javal/extracted.py`` through signoff's ``extracted`` key, built by ``make layout``), with gear
+       integration and a largest step of 0.25 us in every transient. The schematic's 0.003 mV/ms was
+       not this effect, because its trim units are already single instances with m.
+     - own row hold_drift (droop testbench at 0 C, every corner, at most 0.01 mV/ms) with t, fs and fb
+       drifts printed; ``tests/test_settings.py`` holds every transient to the step and both
+       configurations to gear and the merged netlist
+     - HOLD_FIGURE
+   * - X2
+     - The PSRR measure took one Fourier bin over one period with no ramp removed, so a slope a read as
+       a·T/π (25.3 of the 27.0 uV at slow_cold, 51.4 dB).
+     - medium
+     - The level, a ramp and the window's harmonics up to the eighth of the tone are fitted in one
+       least-squares solve, on the supply and on the output.
+     - ``tests/test_post.py``: a tone in both phases on a ramp of both signs, with a harmonic, within
+       2%; a ramp alone reads no tone; a known ratio; a garbled record fails
+     - PSRR_FIGURE
+   * - X3
+     - READY rose on the clock that closed the guards. Their kick moved an unloaded VOUT by −1.35 and
+       +0.85 mV at slow_cold, 4.752 us after EN, after READY.
+     - medium
+     - X3_FIX
+     - X3_COVER
+     - X3_FIGURE
+   * - X4
+     - The 'tool:' row on javal_core:spec:droop was not true. signoff holds a row to layout only when
+       every cell its testbench holds has a layout, and the droop testbench holds javal_bias,
+       javal_drive and javal_buffer, which are not drawn.
+     - high
+     - The row stays in signoff/pending with that reason until the three blocks are drawn and listed
+       with their layouts in both configurations.
+     - signoff/pending
+     - CORE_DROOP_FIGURE
+   * - X5
+     - The extracted MOS run with pre_layout = 0, which shortens the modelled gate overlap on the
+       assumption that the extraction adds the gate-to-diffusion capacitance.
+     - medium
+     - Magic's rules for the kit have no capacitance between poly and diffusion: a switch's gate gets
+       0.005 to 0.09 fF to each side from contacts and Metal1, against 0.04 to 0.47 fF a side that
+       pre_layout = 0 removes. ``javal/extracted.py`` runs every extracted MOS with pre_layout = 1.
+     - ``tests/test_extracted.py``; trim testbench
+     - error at code 16 moved by −1.3, −0.3 and −2.3 uV at tt, slow_cold and fast_hot (trim, scratch
+       configuration, run once outside CI); the extraction's fs and fb hold steps grow by about 5 uV
+   * - X6
+     - The guard dummy's half X38 was extracted with as = 0 and ps = 0, and the kit replaced them by its
+       own, while X20 took gtail's Metal1 area as its source junction (1.10 um², 10.9 um).
+     - low
+     - No drawing avoids it: Magic extracts a device with both sides on one net as one merged terminal
+       and gives the net's Metal1 area to the first copy. ``javal/extracted.py`` clears the junctions of
+       such a device, so the kit computes the drawn diffusion, 0.34 um a side.
+     - ``tests/test_extracted.py``
+     - mgd's junctions on gtail 1.02 um² and 8.72 um against 1.86 um² before; the schematic's estimate
+       (0.38 um a side) gives 1.14 um², so gtail is 10% under the schematic, as every drawn device is;
+       guard margin moved by 0.001 degree (stability, tt and fast_hot, outside CI)
+   * - X7
+     - samp_h ran beside VG in the core's Metal4 channel, 17.45 fF, so the hold edge kicked VG while
+       the guards take it onto the middle nodes (t's hold step −695 uV, −517 uV without it).
+     - low
+     - VG's channel line now lies between AVSS and AVDD; samp_h runs beside VTGT, which S_tgt holds for
+       two more clocks from a 1 kOhm source.
+     - extraction; trim testbench
+     - 0.078 fF from samp_h to VG; control-line coupling onto fs and fb unchanged; error at code 16
+       −0.0135 mV at tt against −0.0085 mV before the move (trim, run before CI)
+   * - D1
+     - A hold check that bounds fb at 0 C would fail a clean netlist, because fb follows the floating
+       cfb, which S_read and S_tgt really leak.
+     - high
+     - The row bounds the output-referred drift. The drifts of t, fs and fb are printed beside it, and
+       a drift is called an artifact only if it moves with the largest step or the method.
+     - hold_drift row
+     - HOLD_DRIFTS
+   * - D2
+     - Removing the ramp before taking the tone absorbs 61% of a sine that is odd about the window's
+       centre, and PSRR reads up to 8 dB wrong.
+     - high
+     - Joint fit, as X2.
+     - as X2
+     - as X2
+   * - D5
+     - The plan still gave the old sleep order (S_read before the enables).
+     - low
+     - The sleep order stays as landed: the guards open first, then S_read opens as the enables drop,
+       on one clock.
+     - logic testbench (read falls with bias_on at every sleep)
+     - no failure (logic, CI)
