@@ -3,9 +3,9 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ      := build/seq
 RTL      := rtl/javal_seq.sv
 
-.PHONY: all cosim gates logic logic_gates cycle layout layout_png flow plots records test corners clean
+.PHONY: all cosim gates logic logic_gates cycle layout core layout_png flow plots records test corners clean
 
-all: cosim gates layout
+all: cosim gates layout core
 
 # SEQUENCER FOR D_COSIM
 cosim: $(SEQ)/javal_seq.vvp
@@ -41,7 +41,9 @@ logic_gates: $(SEQ)/javal_seq_gates.json tests/logic/tb_javal_seq.sv
 # CORE LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/core/javal_core.spice
+layout: build/layout/javal_core.mag
+
+core: build/core/javal_core.spice
 
 # Magic's batch mode exits 0 after a Tcl error, so the log decides.
 build/layout/javal_core.mag: layout/javal_core.tcl
@@ -50,14 +52,14 @@ build/layout/javal_core.mag: layout/javal_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
 	@if grep -i "error" build/layout/magic.log; then rm -f $@; false; fi
 
-# The testbenches simulate the extraction with its parallel cap_cmim units merged per plate
-# (signoff's extracted key); the raw extraction is taken with that key empty.
+# The testbenches simulate the extraction as javal/extracted.py gives it (signoff's extracted key).
+# The raw extraction is taken with that key empty, and fails when the layout does not match.
 build/core/javal_core.spice: build/layout/javal_core.mag javal/extracted.py
 	signoff extract signoff/javal_core.toml javal_core -D core_netlist= --out build/core/signoff --to build/core/raw
 	python3 -m javal.extracted build/core/raw/javal_core.spice $@
 
 # doc/javal_core_layout.png is made here from the GDS that signoff's extraction writes
-layout_png: layout
+layout_png: layout core
 	signoff extract signoff/javal_core.toml javal_core
 	klayout -zz -r layout/javal_core_png.py -rd gds=build/extracted/javal_core.gds -rd png=doc/javal_core_layout.png
 
@@ -70,7 +72,7 @@ flow:
 PLOT_RUNS := wake_tt wake_slow_cold wake_fast_hot droop_tt droop_slow_cold droop_fast_hot \
 	transfer_tt transfer_slow_cold transfer_fast_hot stability_tt noise_tt
 
-plots: cosim layout
+plots: cosim layout core
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	for run in $(PLOT_RUNS); do \
 		bench=$${run%%_*}; corner=$${run#*_}; \
@@ -80,7 +82,7 @@ plots: cosim layout
 
 # DUTY-CYCLED RECORDS FROM THE MODEL
 # doc/records.rst is generated here from the model testbench at the three corners.
-records: cosim layout
+records: cosim layout core
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim signoff/javal.toml model --corner $$corner -j 2 --out build/records/$$corner || exit 1; \
 	done
