@@ -34,7 +34,7 @@ Blocks
      - View
    * - javal_seq
      - phase sequencer on DVDD, clocked at 4 MHz and gated off when idle
-     - SystemVerilog, 271 cells after the stock flow
+     - SystemVerilog, 288 cells after the stock flow
    * - javal_drive
      - cross-coupled 1.2 V to 3.3 V level shifters and switch gate drivers, off while DVDD is absent
      - schematic
@@ -160,10 +160,12 @@ with the buffer closed on fb through S_b. The hold edge then opens S_s and S_b, 
 the trim plates, opens S_tgt and closes S_read, one clock apart, and READY rises after 16 more clocks
 of settling. READY falls at once when a refresh starts or EN falls.
 
-On wake the enables and S_read follow EN through gates, so the bias and the buffer start at once, and
-READY rises 18 clocks after EN is captured. Going to sleep, the guards open once EN has passed the
-synchroniser, and S_read opens with the enables one clock later, so the buffer never runs with its loop
-open. A refresh aborted by EN opens the guards, S_read and the enables on the same clock, because its
+On wake the enables and S_read follow EN through gates, so the bias and the buffer start at once. The
+guards close 14 clocks after EN is captured, once the guard follower has settled, and READY rises four
+clocks later, when the kick that their closing gives an unloaded output has died out. Going to sleep, the
+guards open once EN has passed the synchroniser, and S_read opens with the enables one clock later, so
+the buffer never runs with its loop open. EN falling in a wake after the guards have closed takes the
+same order. A refresh aborted by EN opens the guards, S_read and the enables on the same clock, because its
 charge is discarded, and READY then stays low until another refresh completes.
 
 .. list-table::
@@ -185,6 +187,9 @@ charge is discarded, and READY then stays low until another refresh completes.
    * - S_read closing to READY
      - 4 us
      - 4 us
+   * - EN rise to the guards closing
+     - 3.5 us
+     - 3.75 us
    * - EN rise to READY
      - 4.5 us
      - 4.75 us
@@ -220,8 +225,11 @@ Performance
 -----------
 
 Every row of the specification at the three corners, from ``.ci/run`` in a clean clone of commit
-455bc83 (``signoff run signoff/javal.toml``). The core is its extraction and javal_bias, javal_drive
-and javal_buffer are schematics with estimated wire loads. Where a row sweeps the load, the worst value
+59780ce (``signoff run signoff/javal.toml``). The core is its extraction, with its cap_cmim units merged
+per plate, and javal_bias, javal_drive and javal_buffer are schematics with estimated wire loads. Every
+transient runs gear integration with a largest step of 0.25 us, and the hold row at 0 C shows the charge
+that the simulation itself loses on the floating nodes: 0.003 to 0.009 mV/ms at the output, a floor
+under every droop figure. Where a row sweeps the load, the worst value
 over 0, 20 and 50 pF is given.
 
 .. include:: results.rst
@@ -234,8 +242,8 @@ it is 37.2, 36.4 and 39.2 uV rms at tt, slow_cold and fast_hot, dominated by the
 thick-oxide input pair. Both come from .noise, because ngspice's devices are silent in transient, and
 they apply while READY is high (VOUT follows VCM for the 16 us of sampling).
 
-The sequencer holds 271 cells in 3336.7 um2 after the stock OpenROAD flow, with its clock gate kept as one
-sg13g2_lgcp_1. Its worst setup slack is 148.55 ns and its worst hold slack 0.108 ns over the slow and
+The sequencer holds 288 cells in 3487.3 um2 after the stock OpenROAD flow, with its clock gate kept as one
+sg13g2_lgcp_1. Its worst setup slack is 148.58 ns and its worst hold slack 0.118 ns over the slow and
 fast Liberty corners with a 5% derate, at the 250 ns clock, and the route has no violation.
 
 .. image:: javal_wake.png
@@ -310,7 +318,8 @@ Beside it, the model and the transistors on the held error at code 16, the droop
   M5). The trim testbench programs at 27 C and 3.3 V, as production does, while the model's runs are at
   the corner's own temperature and supplies, so the two compare like for like only at tt.
 - The droop comes from a 20 us and a 320 us sleep at 70 C, against the droop testbench's 20 us and
-  1.1 ms, and agrees within 7%.
+  1.1 ms. Both sit at the simulation's floor of a few thousandths of a mV/ms (hold row at 0 C), so they
+  agree only to within that floor, not in proportion.
 - The model's slew rate comes from a 0.8 V step of the awake buffer, the wake testbench's slope from a
   wake from 0 V, so the two differ most where the output stage is slowest to start (fast_hot).
 
@@ -328,28 +337,30 @@ the sampled noise at 3 sigma:
      - mV
      - Source
    * - Trim quantisation and held step after trim
-     - 0.012
+     - 0.003
      - model, fast_hot
    * - Sampled noise at 3 sigma (84.4 uV rms)
      - 0.253
      - model from .noise, fast_hot
    * - Droop over 1 ms at 70 C
-     - 0.045
-     - model, fast_hot (0.076 at slow_cold)
+     - 0.003
+     - model, fast_hot (0.014 on the droop testbench)
    * - Wake residual 5 us after EN, from 0 V
      - 0.000
      - model, fast_hot
    * - Mismatch, worst of 10 samples with trim reapplied
-     - 0.028
+     - 0.093
      - trim testbench, tt, CI
    * - Sum
-     - 0.338
+     - 0.352
      - against 1.5 mV
 
-The worst single error of the model's 1000 cycles at fast_hot is −0.36 mV, and the longest sleep whose
-budget stays within 1.5 mV is 27 ms at fast_hot and 16 ms at slow_cold.
+The worst single error of the model's 1000 cycles at fast_hot is −0.33 mV. The longest sleep whose
+budget stays within 1.5 mV is 143 ms at tt and over 400 ms at the other two corners, but those figures
+rest on a droop at the simulation's floor, so the refresh interval of the operating conditions stays
+the limit.
 
-The transient of the whole macro with its sequencer (cycle row) reads 0.039, 0.118 and 0.082 mV at tt, slow_cold and fast_hot for the same case, with
+The transient of the whole macro with its sequencer (cycle row) reads 0.008, 0.019 and 0.007 mV at tt, slow_cold and fast_hot for the same case, with
 the sampled noise absent because ngspice's devices are silent in transient.
 
 .. include:: records.rst

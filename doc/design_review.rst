@@ -260,8 +260,8 @@ drawn by ``layout/javal_core.tcl`` and extracted by signoff, with the other thre
      - low
      - signoff/javal_core.toml lists the other three leaf cells with no layout, and the layout labels
        fs, fb, cfb, t, ms, mb and mt on metal in the top cell. signoff's kind analog still fails the row
-       as met on the schematic, because those three cells stay schematic; that is listed in
-       signoff/pending as a tool item.
+       as met on the schematic, because those three cells are not drawn yet. It was first listed in
+       signoff/pending as a tool item, which X4 below corrects.
      - droop row of signoff/javal_core.toml; planted fault ``layout_guard_on_vout`` (LVS)
      - DRC clean, LVS matched, droop 0.029 to 0.076 mV/ms on the extraction
        (signoff/javal_core.toml); the layout fault fails LVS
@@ -414,7 +414,9 @@ is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/
      - own row hold_drift (droop testbench at 0 C, every corner, at most 0.01 mV/ms) with t, fs and fb
        drifts printed; ``tests/test_settings.py`` holds every transient to the step and both
        configurations to gear and the merged netlist
-     - HOLD_FIGURE
+     - output drift at 0 C 0.0090, 0.0039 and 0.0030 mV/ms at tt, slow_cold and fast_hot against
+       0.079 mV/ms at slow_cold before; droop at 70 C 0.0076, 0.0040 and 0.0140 mV/ms against 0.029,
+       0.076 and 0.047 (droop, CI)
    * - X2
      - The PSRR measure took one Fourier bin over one period with no ramp removed, so a slope a read as
        a·T/π (25.3 of the 27.0 uV at slow_cold, 51.4 dB).
@@ -423,14 +425,21 @@ is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/
        least-squares solve, on the supply and on the output.
      - ``tests/test_post.py``: a tone in both phases on a ramp of both signs, with a harmonic, within
        2%; a ramp alone reads no tone; a known ratio; a garbled record fails
-     - PSRR_FIGURE
+     - 63.5, 62.3 and 61.0 dB at tt, slow_cold and fast_hot against 63.7, 51.4 and 53.1; the mended
+       measure alone on the landed netlist reads 63.6, 62.3 and 61.7 dB (psrr, outside CI)
    * - X3
      - READY rose on the clock that closed the guards. Their kick moved an unloaded VOUT by −1.35 and
        +0.85 mV at slow_cold, 4.752 us after EN, after READY.
      - medium
-     - X3_FIX
-     - X3_COVER
-     - X3_FIGURE
+     - The guards close 14 clocks after EN is captured (3.5 to 3.75 us after EN), four clocks before
+       READY, once the follower has settled. Their kick is back within 0.5 mV in about 8 ns. EN falling
+       after they have closed opens them first, then S_read and the enables a clock later.
+     - logic testbench (guards close once, 3.5 to 3.75 us after EN and at least 1 us before READY, at
+       every EN phase tried, and three wake aborts); own rows wake_load_range, wake_after_ready,
+       ready_after_settling and ready_after_settling_load_range
+     - unloaded wake 3.76 us at every corner against 4.76 us before; 0.0012 to 0.0050 mV in the 0.5 us
+       after READY against 1.35 to 1.60 mV; READY 0.99 us after the last departure over 0.5 mV at 0
+       and 50 pF and 1.68 us or more at 20 pF (wake, CI)
    * - X4
      - The 'tool:' row on javal_core:spec:droop was not true. signoff holds a row to layout only when
        every cell its testbench holds has a layout, and the droop testbench holds javal_bias,
@@ -439,7 +448,8 @@ is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/
      - The row stays in signoff/pending with that reason until the three blocks are drawn and listed
        with their layouts in both configurations.
      - signoff/pending
-     - CORE_DROOP_FIGURE
+     - the row reads at most 0.0134 mV/ms on the extracted core, met on the schematic
+       (signoff/javal_core.toml, CI)
    * - X5
      - The extracted MOS run with pre_layout = 0, which shortens the modelled gate overlap on the
        assumption that the extraction adds the gate-to-diffusion capacitance.
@@ -477,7 +487,9 @@ is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/
      - The row bounds the output-referred drift. The drifts of t, fs and fb are printed beside it, and
        a drift is called an artifact only if it moves with the largest step or the method.
      - hold_drift row
-     - HOLD_DRIFTS
+     - at slow_cold and 0 C, floating and pulled: output +0.0017 and +0.0039, t +0.25 and +0.22, fs
+       +0.023 and +0.019, fb +0.61 and +0.66 mV/ms (droop, CI); t moved between −0.57 and +0.49 mV/ms
+       with the largest step, so part of it is the integration's
    * - D2
      - Removing the ramp before taking the tone absorbs 61% of a sine that is odd about the window's
        centre, and PSRR reads up to 8 dB wrong.

@@ -221,6 +221,13 @@ Gate netlist through a whole refresh
    16 clocks of its gated idle, which is the state it is in while the macro is awake, and drives the
    macro's phase inputs from bench sources.
 
+Guards closed with READY
+   The wake handed over to the awake state with the guards and READY set on one clock. Closing the
+   guards kicks an unloaded VOUT by about 1.5 mV for some nanoseconds, so at 0 pF the output left its
+   0.5 mV band 4.75 us after EN, after READY, and the wake read 4.76 us. The guards now close four
+   clocks before READY, and EN falling after that opens them first. The unloaded output is within
+   0.005 mV of settled in the 0.5 us after READY (wake testbench at 0 pF, CI of 59780ce).
+
 Sequencer testbench gaps
    Planted slips in copies of the RTL showed what the sequencer testbench let through: READY one clock
    late on wake (it accepted 4.5 to 5.0 us), a REFRESH edge kept pending for one clock instead of two, and
@@ -257,6 +264,12 @@ mt beside po
    mt's track ran 1.6 um from po's for about 60 um (5.8 fF), and po moves at the hold edge. mt now runs
    between the static rails, at 0.5 fF.
 
+samp_h beside VG
+   In the Metal4 channel VG's line ran beside samp_h's for the channel's whole height, 17.45 fF. The
+   hold edge kicked VG just before the guards close onto the middle nodes (t's hold step −695 uV, and
+   −517 uV with that capacitor removed, trim testbench deck outside CI). VG's line now runs between AVSS
+   and AVDD, at 0.08 fF from samp_h.
+
 Droop on the extracted core was the integration's
    The droop testbench read 0.032 mV/ms at tt and 70 C on the extracted core against 0.0066 mV/ms on
    the schematic, and removing wiring, junction areas or tightening reltol did not move it. The cause
@@ -267,8 +280,16 @@ Droop on the extracted core was the integration's
    with abstol, chgtol or reltol, but it moved with the method and the largest step. The benches now
    simulate the extraction with the parallel units merged per plate (javal/extracted.py, signoff's
    extracted key), with gear integration and a largest step of 0.25 us in every transient. The hold
-   row at 0 C (hold_drift) now reads at most 0.0084 mV/ms, and droop at 70 C reads 0.006 mV/ms at
-   every corner (droop testbench, extracted, run before CI).
+   row at 0 C (hold_drift) now reads at most 0.0090 mV/ms, and droop at 70 C reads 0.0040 to 0.0140
+   mV/ms (droop testbench, extracted core, CI of 59780ce). Trapezoidal integration was tried and kept a
+   floor twice as high (up to 0.0094 mV/ms at slow_cold and 0 C), and gear with maxord=1 stopped with
+   "timestep too small" at the first edge.
+
+Layout fault built through the extraction
+   ``make layout`` first also wrote the merged core netlist through ``signoff extract``, which refuses a
+   layout that does not match its schematic. The planted layout fault's build then failed, which signoff
+   counts as no catch. The merged netlist is now its own target (``make core``), and the fault's build
+   remakes only the layout, so LVS is what refuses it.
 
 Supply rejection read a ramp as ripple
    The PSRR measure took one Fourier bin over one ripple period with nothing removed, so a slope of the

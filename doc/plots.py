@@ -101,7 +101,7 @@ def hold(runs, out):
                                   "fb - fs is not held while asleep, because S_read is open and cfb floats.",
                                   ncols=2, gridspec_kw={"width_ratios": (3, 2)})
     for corner in CORNERS:
-        names = ["VOUT", "read", "fbfs", "fs", "ms", "mb", "mt"]
+        names = ["VOUT", "read", "fbfs", "fs", "ms", "mb", "mt", "t", "fb"]
         times, columns = table(record(runs, "droop", corner, "droop.txt", f"{corner}_temp_70"), names)
         vout, fbfs = columns["VOUT"], columns["fbfs"]
         sleeps = post.sleeps(times, columns["read"], columns["read"].max())
@@ -134,7 +134,7 @@ def hold(runs, out):
     asleep.set_title("fb - fs asleep, VOUT floating", fontsize=9)
     asleep.set_xlabel("time asleep (ms)")
     asleep.set_ylabel("change (mV)")
-    fig.subplots_adjust(left=0.14, right=0.98, top=0.91, bottom=0.26, wspace=0.45)
+    fig.subplots_adjust(left=0.17, right=0.98, top=0.91, bottom=0.26, wspace=0.5)
     save(fig, out, "javal_hold.png")
 
 

@@ -20,51 +20,61 @@ refreshes, holds a trimmed 1.2 V through 1 ms of sleep and is valid again 5 us a
 A refresh samples for 16 us with the buffer closed on fb through S_b, then the hold edge opens S_s and
 S_b, closes the guards, moves the trim plates, opens S_tgt and closes S_read, one 250 ns clock apart.
 In sleep the bias, buffer and guard follower are off and VCM and VTGT may be removed. On wake the enables
-and S_read follow EN through gates, and READY rises 4.5 to 4.75 us after EN. Going to sleep, the guards
-open once EN has passed the synchroniser, and S_read opens with the enables one clock later, so the
-buffer never runs with its loop open.
+and S_read follow EN through gates, the guards close 3.5 to 3.75 us after EN, once the follower has
+settled, and READY rises a microsecond later, 4.5 to 4.75 us after EN, when the kick of the guards has
+died out. Going to sleep, the guards open once EN has passed the synchroniser, and S_read opens with the
+enables one clock later, so the buffer never runs with its loop open. EN falling in a wake after the
+guards have closed takes the same order.
 
 ## Results
 
 The core (storage pair, switches, trim array and input pairs) is drawn in Magic and every testbench
 simulates its extraction, with javal_bias, javal_drive and javal_buffer as schematics. signoff reports
-such a mix as "met on the schematic". The figures below come from `.ci/run` in a clean clone of commit
-455bc83; the worst value over the loads is given where a row sweeps them. Every row of the
-specification is met at every corner. Of the project's own rows, the sampled noise misses at fast_hot
-and stands in signoff/pending, beside two hazards of the sampling Miller pair. doc/datasheet.rst gives the
-same table with the limits' wording, the model beside the transistors, the error budget and the plots.
+such a mix as "met on the schematic". The extraction is simulated as `javal/extracted.py` gives it
+(below), with gear integration and a largest time step of 0.25 us in every transient. The figures
+below come from `.ci/run` in a clean clone of commit 59780ce; the worst value over the loads is given
+where a row sweeps them. Every row of the specification is met at every corner. Of the project's own
+rows, the sampled noise misses at fast_hot and stands in signoff/pending, beside two hazards of the
+sampling Miller pair. doc/datasheet.rst gives the same table with the limits' wording, the model beside
+the transistors, the error budget and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| cycle error, 1 ms asleep, 5 us after wake | 1.5 mV | 0.0386 mV | 0.1178 mV | 0.0822 mV | cycle |
-| held error after trim | 1 mV | 0.0075 mV | 0.0185 mV | 0.0078 mV | trim |
-| held error after trim, 10 mismatch samples at tt | 1 mV | 0.0279 mV |  |  | trim |
+| cycle error, 1 ms asleep, 5 us after wake | 1.5 mV | 0.0079 mV | 0.0185 mV | 0.0071 mV | cycle |
+| held error after trim | 1 mV | 0.0135 mV | 0.0167 mV | 0.0021 mV | trim |
+| held error after trim, 10 mismatch samples at tt | 1 mV | 0.0926 mV |  |  | trim |
 | wake from EN into 20 pF, to 0.5 mV | 5 us | 2.26 us | 3.07 us | 1.68 us | wake |
+| wake from EN unloaded and into 50 pF (own row) | 5 us | 3.76 us | 3.76 us | 3.76 us | wake |
+| unloaded output in the 0.5 us after READY (own row) | 0.5 mV | 0.0012 mV | 0.0050 mV | 0.0015 mV | wake |
+| last departure over 0.5 mV to READY, 20 pF (own row) | ≥ 0 us | 2.49 us | 1.68 us | 3.07 us | wake |
+| the same, unloaded and into 50 pF (own row) | ≥ 0 us | 0.99 us | 0.99 us | 0.99 us | wake |
 | model wake against transistors | 15% | 3.8% | 7.9% | 4.8% | model |
-| wake kick, VOUT from its held value until READY | 50 mV | 4.0 mV | 6.3 mV | 27.3 mV | cycle |
+| wake kick, VOUT from its held value until READY | 50 mV | 3.9 mV | 6.3 mV | 27.5 mV | cycle |
 | bias start | 5 us | 0.22 us | 0.25 us | 0.20 us | startup |
 | shifted controls not off with DVDD absent | 0 | 0 | 0 | 0 | startup |
-| droop at 70 C | 0.5 mV/ms | 0.029 mV/ms | 0.076 mV/ms | 0.047 mV/ms | droop |
+| droop at 70 C | 0.5 mV/ms | 0.0076 mV/ms | 0.0040 mV/ms | 0.0140 mV/ms | droop |
+| hold drift at 0 C, the simulation's own (own row) | 0.01 mV/ms | 0.0090 mV/ms | 0.0039 mV/ms | 0.0030 mV/ms | droop |
 | phase margin, 0 to 50 pF, both loops | 55 deg | 66.8 deg | 67.1 deg | 65.9 deg | stability |
-| guard follower phase margin, guard closed and open | 55 deg | 88.7 deg | 89.6 deg | 88.3 deg | stability |
-| PSRR at 1 kHz | 50 dB | 63.7 dB | 51.4 dB | 53.1 dB | psrr |
+| guard follower phase margin, guard closed and open | 55 deg | 88.7 deg | 89.5 deg | 88.3 deg | stability |
+| PSRR at 1 kHz | 50 dB | 63.5 dB | 62.3 dB | 61.0 dB | psrr |
 | active current, both rails | 20 uA | 16.2 uA |  |  | supply |
 | sleep current from AVDD at 70 C | 100 nA | 0.43 nA |  |  | supply |
-| sampled noise frozen by a refresh, from .noise (own row, missed) | 80 uV rms | 76.6 uV rms | 71.5 uV rms | 84.4 uV rms | noise |
+| sampled noise frozen by a refresh, from .noise (own row, missed) | 80 uV rms | 76.7 uV rms | 71.5 uV rms | 84.5 uV rms | noise |
 | 0.1 to 10 Hz noise, refreshed every 1.02 ms (stretch, from .noise) | 20 uV rms | 10.2 uV rms | 9.5 uV rms | 11.3 uV rms | noise |
-| trim step, code 0 to 31 | 0.2375 to 0.2625 mV | 0.2484 mV | 0.2486 mV | 0.2482 mV | transfer |
-| code 0 from code 16 | -16.5 to -15.5 steps | -15.88 steps | -15.89 steps | -15.87 steps | transfer |
-| code 31 from code 16 | 14.5 to 15.5 steps | 15.12 steps | 15.11 steps | 15.13 steps | transfer |
+| trim step, code 0 to 31 | 0.2375 to 0.2625 mV | 0.2483 mV | 0.2485 mV | 0.2480 mV | transfer |
+| code 0 from code 16 | -16.5 to -15.5 steps | -15.89 steps | -15.89 steps | -15.87 steps | transfer |
+| code 31 from code 16 | 14.5 to 15.5 steps | 15.11 steps | 15.11 steps | 15.13 steps | transfer |
 | codes out of order | 0 | 0 | 0 | 0 | transfer |
-| residual of a trim against VTGT ± 3 mV | 0.2 mV | 0.0675 mV | 0.0813 mV | 0.0698 mV | offset |
+| residual of a trim against VTGT ± 3 mV | 0.2 mV | 0.0627 mV | 0.0787 mV | 0.0624 mV | offset |
 | sequencer testbench failures | 0 | 0 |  |  | logic |
 | unknown outputs after reset | 0 | 0 |  |  | logic |
-| setup slack, slow and fast Liberty, 5% derate | 0 ns | 148.55 ns |  |  | flow |
-| hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.108 ns |  |  | flow |
+| setup slack, slow and fast Liberty, 5% derate | 0 ns | 148.58 ns |  |  | flow |
+| hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.118 ns |  |  | flow |
 | routing and DRC violations | 0 | 0 |  |  | flow |
 
 At the typical corner the macro draws 16.2 uA awake and 0.43 nA from AVDD asleep at 70 C. It wakes to
-within 0.5 mV in 2.26 us, and its held error after trim is 0.0075 mV.
+within 0.5 mV in 2.26 us into 20 pF, and its held error after trim is 0.0135 mV. Unloaded, the wake
+ends with the kick of the guards at 3.76 us, and READY follows a microsecond later.
 
 The noise that a refresh freezes is 2.5 to 2.9 times the kT/C of 28.8 uV rms that 5 pF allows. The
 sampling Miller pair was enlarged from 2.35 pF to 5.8 pF a side to narrow the sampling loop, which
@@ -93,39 +103,101 @@ corner, in the model testbench, and is compared there with the transistor wake f
 | fast_hot | 1.76 us | 1.68 us | 4.8% |
 
 The sequencer went through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, flow/run_flow.sh). It
-holds 271 cells in 3336.7 um2 with its clock gate kept as one sg13g2_lgcp_1. Setup slack is 148.55 ns at
-the slow corner and 149.25 ns at the fast one, and hold slack 0.344 and 0.108 ns, with a 5% derate at a
+holds 288 cells in 3487.3 um2 with its clock gate kept as one sg13g2_lgcp_1. Setup slack is 148.58 ns at
+the slow corner and 149.26 ns at the fast one, and hold slack 0.353 and 0.118 ns, with a 5% derate at a
 250 ns clock. The route has no DRC, antenna or overflow violation.
 
-Stretch rows are printed by `signoff run` and gate nothing. The parts that are not finished, and the
-check that signoff cannot serve, are listed in `signoff/pending` with their reasons.
+Stretch rows are printed by `signoff run` and gate nothing. The figures not met and the parts that are
+not finished are listed in `signoff/pending` with their reasons.
+
+### Held charge in simulation
+
+Magic extracts the trim array as 47 separate 2 um cap_cmim units on t, and each kit cap_cmim is a
+55 mOhm resistor in series with its plate. On that netlist ngspice does not keep the charge of a
+floating node: in a hold at slow_cold and 0 C, where nothing leaks measurably, t ramped 6.9 mV/ms and the
+output 0.079 mV/ms, and the ramp moved with the integration method and the largest step but not with
+abstol, chgtol or reltol. `make core` therefore writes the netlist that the testbenches simulate
+(`javal/extracted.py`, given to signoff through the `extracted` key): the parallel units merged per plate
+into one instance with m, every MOS with pre_layout = 1 because the kit's Magic rules add no
+gate-to-diffusion capacitance, and the guard dummy's junctions computed from its drawn diffusion. Every
+transient runs gear integration with a largest step of 0.25 us (`tests/test_settings.py` holds the decks
+and command benches to it).
+
+The hold row at 0 C (hold_drift) checks the result: at 0 C the leakage is too small to move the output,
+so what remains is the simulation's own error, which every held figure carries too. At slow_cold and
+0 C, in the 1.1 ms sleeps with VOUT floating and pulled to AVSS (droop testbench, extracted core):
+
+| Drift, floating / pulled | Before: 47 units, 1 us largest step | Now (CI) |
+|---|---|---|
+| output (droop measure) | −0.079 / −0.062 mV/ms | +0.0017 / +0.0039 mV/ms |
+| t | +6.94 / +5.52 mV/ms | +0.25 / +0.22 mV/ms |
+| fs | +0.015 / +0.010 mV/ms | +0.023 / +0.019 mV/ms |
+| fb | +2.38 / +1.98 mV/ms | +0.61 / +0.66 mV/ms |
+
+- The output's drift at 0 C is 0.002 to 0.009 mV/ms at the three corners, and it moved by a few
+  thousandths of a mV/ms between largest steps of 0.1, 0.25, 0.3 and 1 us. That is the floor under every
+  droop figure, so the droop at tt and slow_cold (0.0076 and 0.0040 mV/ms at 70 C) cannot be told from
+  zero. At fast_hot the pulled sleep reads 0.0140 mV/ms, above the floor.
+- t still moves with the step (−0.57 to +0.49 mV/ms between the runs), so its drift is partly the
+  integration's. Cc passes about 1.2% of it to the output, within the floor above.
+- fs rises about 0.02 mV/ms at every corner and did not move with the step, the method or gmin, so it is
+  taken as the models' leakage. fb follows the floating cfb, which S_read and S_tgt really leak, and is
+  not bounded.
+- The schematic's 0.003 mV/ms was not this effect: its trim units are single instances with m.
+
+The PSRR measure fitted its tone over one period with nothing removed, so the same ramp read as ripple.
+It now fits the level, a ramp and the window's harmonics up to the eighth of the tone in one solve.
+Droop at 70 C, PSRR at 1 kHz and the error at code 16 before and after both changes. Before is the CI
+run of 455bc83 for droop and PSRR, and the trim testbench at be77a0a (run outside CI) for the error at
+code 16; after is the CI run of 59780ce. The two middle columns come from psrr runs outside CI: the
+landed netlist and step read with the mended measure, and the merged netlist at 0.25 us (before the
+overlap and VG changes) read with the old one.
+
+| Figure | Corner | Before | Mended PSRR measure on the 47 units, 1 us | Merged netlist, old measure | After |
+|---|---|---|---|---|---|
+| droop at 70 C | tt | 0.029 mV/ms | | | 0.0076 mV/ms |
+| | slow_cold | 0.076 mV/ms | | | 0.0040 mV/ms |
+| | fast_hot | 0.047 mV/ms | | | 0.0140 mV/ms |
+| PSRR at 1 kHz | tt | 63.7 dB | 63.6 dB | 64.0 dB | 63.5 dB |
+| | slow_cold | 51.4 dB | 62.3 dB | 62.4 dB | 62.3 dB |
+| | fast_hot | 53.1 dB | 61.7 dB | 61.3 dB | 61.0 dB |
+| error at code 16 | tt | −0.0075 mV | | | −0.0135 mV |
+| | slow_cold | +0.0125 mV | | | +0.0096 mV |
+| | fast_hot | −0.0133 mV | | | −0.0222 mV |
+
+The error at code 16 moves by up to 9 uV: the switches' full gate overlap adds about 5 uV to each hold
+step, and VG's channel line, moved away from samp_h (17.45 to 0.08 fF), changes the kick that the
+middle nodes take at the hold edge. The trim takes both out.
 
 ### Schematic against extracted core
 
-Each row at its worst corner on the extracted core, beside the same testbench on the schematic core
-(`signoff sim signoff/javal.toml BENCH --corner CORNER --schematic`, run once outside CI on the design
-before the sampling Miller pair was enlarged; it was not run again). The schematic core has no wiring and no bottom-plate capacitance at all, because its estimated
-loads were removed when the layout replaced them.
+Each row at its worst corner on the extracted core (CI of 59780ce), beside the same testbench on the
+schematic core (`signoff sim signoff/javal.toml BENCH --corner CORNER --schematic`, run once outside CI
+at the same settings). The schematic core has no wiring and no bottom-plate capacitance at all, because
+its estimated loads were removed when the layout replaced them.
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
-| held error after trim | tt | 0.0095 mV | 0.0145 mV |
-| droop at 70 C | slow_cold | 0.0030 mV/ms | 0.077 mV/ms |
-| wake into 20 pF | slow_cold | 3.06 us | 3.06 us |
-| phase margin at 50 pF | fast_hot | 65.4 deg | 65.1 deg |
-| PSRR at 1 kHz | slow_cold | 62.3 dB | 51.1 dB |
+| held error after trim | slow_cold | 0.0449 mV | 0.0167 mV |
+| droop at 70 C | fast_hot | 0.0264 mV/ms | 0.0140 mV/ms |
+| hold drift at 0 C | slow_cold, fast_hot | 0.0043, 0.0066 mV/ms | 0.0039, 0.0030 mV/ms |
+| wake into 20 pF | slow_cold | 3.07 us | 3.07 us |
+| phase margin at 50 pF | fast_hot | 66.2 deg | 65.9 deg |
+| PSRR at 1 kHz | fast_hot | 61.3 dB | 61.0 dB |
 
-- The held error at code 16 moves by 0.024 mV. The net coupling of the control lines onto fb against fs
-  accounts for about 0.001 mV of it (below). The extracted devices also carry the kit's post-layout
-  overlap capacitance, smaller than the schematic's, which changes the charge that the switches inject,
-  but that share was not separated. The trim takes the whole shift out.
-- The droop rises from 0.003 to 0.077 mV/ms, still inside its stretch row. Removing the extracted
-  wiring, the cfb coupling or the fs and fb wiring did not bring it back, and neither did the schematic's
-  junction areas, so it comes from the extracted devices. Its cause is not found (doc/failures.rst).
-- PSRR at slow_cold falls by 11 dB. The ripple between fs and fb is the same 7.5 uV in both runs, while
-  VOUT carries 27.9 uV against 7.7 uV, so something on the extracted core moves fb against VOUT at
-  1 kHz. Its cause is not found either. The row still holds with 1.1 dB to spare.
-- Wake and phase margin hardly move.
+- The error at code 16 is +0.0176 mV at tt and +0.0329 mV at slow_cold on the schematic against
+  −0.0135 and +0.0096 mV on the extraction. Most of the shift is in fb's hold step, which the
+  extraction lowers by about 20 uV (the trim testbench's code-16 deck with more nodes saved, outside
+  CI). The control lines' net coupling onto fb against fs accounts for about 0.001 mV (below). The trim
+  takes the whole shift out, so the held errors after trim differ by less than 0.03 mV.
+- The hold drift at 0 C and the droop at tt and slow_cold sit at the simulation's floor of a few
+  thousandths of a mV/ms on both netlists, so their differences carry no meaning. At fast_hot and 70 C
+  both read above it, 0.026 mV/ms on the schematic and 0.014 mV/ms on the extraction. The schematic
+  estimates larger junctions than the drawn devices have (design review X6), but the difference was not
+  traced further.
+- Wake, phase margin and PSRR move by less than a tenth of their margins. Before the held charge was
+  conserved, PSRR at slow_cold read 11 dB lower on the extraction. That was the integration's ramp on t
+  read as ripple, and both netlists now read 62.2 to 62.5 dB there.
 
 ## Planted faults
 
@@ -142,12 +214,13 @@ each must fail its check.
 ## Layout
 
 `layout/javal_core.tcl` draws the core from the kit's device generators, and `make layout` runs it in
-Magic. signoff/javal_core.toml checks it: the kit's KLayout DRC finds no error, and netgen matches it
-to cells/javal_core.spice. Its droop row is simulated on the extraction and reads 0.029 to 0.076 mV/ms,
-but signoff fails it as "met on the schematic", because the droop testbench includes the three blocks
-that stay schematic by design. That row is listed in signoff/pending as a tool item, and the droop row
-of signoff/javal.toml, on the same extraction, stands in. The core measures 246 um by 175 um
-(javal_core.area_um2 = 43134).
+Magic, and `make core` writes the netlist that the testbenches simulate from its extraction.
+signoff/javal_core.toml checks it: the kit's KLayout DRC finds no error, and netgen matches it to
+cells/javal_core.spice, both as Magic extracts it and as `javal/extracted.py` gives it. Its droop row
+is simulated on the extraction and reads 0.0040 to 0.0140 mV/ms, but signoff holds it as "met on the
+schematic", because the droop testbench also holds javal_bias, javal_drive and javal_buffer, which are
+not drawn yet (signoff help spec). The row stays open in signoff/pending for that reason until they
+are. The core measures 246 um by 175 um (javal_core.area_um2 = 43134).
 
 ![core layout](doc/javal_core_layout.png)
 
@@ -166,8 +239,8 @@ Extraction adds 1136 fF of wiring capacitance in all (javal_core.wiring_fF). fs 
 and fb 46 fF, and the two couple by 9.5 fF. The control lines couple as below (fF, read from the netlist that
 `signoff extract signoff/javal_core.toml javal_core` writes); a line not listed is under Magic's threshold
 on both nodes. At about 0.65 mV a femtofarad, the largest net coupling moves the held output by about
-0.001 mV, against the plan's budget of 1 fF. The error at code 16 moves from +0.0095 mV on the schematic
-to −0.0145 mV on the extraction at tt (trim testbench).
+0.001 mV, against the plan's budget of 1 fF. The error at code 16 moves from +0.0176 mV on the schematic
+to −0.0135 mV on the extraction at tt (trim testbench, schematic run outside CI, extraction in CI).
 
 | Line | to fs | to fb | fb − fs |
 |---|---|---|---|
@@ -198,7 +271,8 @@ make cycle    # whole macro with its sequencer at the typical corner: programmed
 make test     # what CI runs: unit tests, then signoff run on signoff/javal.toml and signoff/javal_core.toml
 ```
 
-`make` alone builds the sequencer for d_cosim, its gate netlist and the core layout (`make layout`).
+`make` alone builds the sequencer for d_cosim, its gate netlist, the core layout (`make layout`) and
+the core's netlist for the testbenches (`make core`).
 `make test` ends by printing `signoff/pending`. Other targets run outside CI:
 
 | Target | What it does |
@@ -212,20 +286,23 @@ make test     # what CI runs: unit tests, then signoff run on signoff/javal.toml
 
 The datasheet's tables (doc/results.rst, doc/model_results.rst), its records (doc/records.rst) and
 its plots were made from the records of the CI run named in each, by `python3 doc/results.py`,
-`python3 -m javal.records` and `python3 doc/plots.py --signoff` on that run's build/signoff/javal.
+`python3 -m javal.records` and `python3 doc/plots.py --signoff` on that run's build/signoff/javal, the
+CI run of 59780ce for all of them.
 
-`.ci/run` took 981 s in a clean clone of commit 455bc83 on this machine's 8 cores. Of that, the `signoff
-run` on signoff/javal.toml took 754 s for its rows and 160 s for the planted faults, and the one on
-signoff/javal_core.toml about a minute. The cycle testbench is the longest single run, about 10 minutes a
-corner, and the model testbench takes about 6.
+`.ci/run` took 1768 s in a clean clone of commit 59780ce on this machine's 8 cores, against 1029 s at
+be77a0a. Of that, the `signoff run` on signoff/javal.toml took 1403 s for its rows and 231 s for the
+planted faults, and the one on signoff/javal_core.toml about two minutes. The increase comes from six
+more wake runs (the loads of 0 and 50 pF, about 4.5 minutes each), three more droop runs (the hold at
+0 C) and the 0.25 us largest step. Against a 1 us step, single runs at tt outside CI took about 40 s
+more for the cycle testbench (8.2 against 7.5 minutes), 30 s more a droop run and about 40 s more a
+supply run, and the same for the wake. The same cycle run read an error of 0.0195 mV with the 1 us step
+against 0.0079 mV. The cycle and model testbenches are the longest single runs, about 9 to 10 minutes
+a corner.
 
-`signoff run --release` was tried on both configurations in the clean clone of commit 455bc83. On
-signoff/javal.toml it ends SIGNOFF FAIL: the 26 rows ran, 25 passed and the sampled-noise row missed at
-fast_hot, which a release does not accept as open, and the three planted faults were caught. On
-signoff/javal_core.toml it ends SIGNOFF FAIL on the droop row that signoff's kind analog reads as "met on
-the schematic" (the tool item in signoff/pending), with DRC, LVS, extraction and the layout fault passing.
-The same on signoff/javal.toml at commit c0ff533, before the sampled-noise figure counted the band under
-half the refresh rate, ended SIGNOFF PASS.
+`signoff run --release` was not run on commit 59780ce. It would end SIGNOFF FAIL on both configurations:
+on signoff/javal.toml on the sampled-noise row, and on signoff/javal_core.toml on the droop row that
+awaits the other three blocks' layouts, because a release accepts no open item. It was last run on the
+clean clone of 455bc83, with the same two results.
 
 ## Layout of the repository
 
