@@ -387,7 +387,7 @@ Review of the landed macro: held charge and READY
 The landed macro (commit be77a0a) was reviewed from a clean-clone ``.ci/run``, its netlists and
 waveforms, and reruns with parts of the extracted netlist changed or at other loads (X1 to X6). X7 was
 found while X5 was settled. A review of the changed plan (drawn blocks, held charge, READY) found D1 to
-D5, of which D1, D2 and D5 bear on this work; D3 and D4 concern the buffer's layout and are taken when it
+D5, of which D1, D2 and D5 bear on this work; D3 and D4 concern the buffer's layout and stay open until it
 is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/javal.toml`` in
 ``.ci/run`` on the extracted core, with the other three blocks as schematics (CI, named in the README).
 
@@ -497,6 +497,23 @@ is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/
      - Joint fit, as X2.
      - as X2
      - as X2
+   * - D3
+     - With pre_layout = 0 the extraction takes about 48 fF of overlap off gp and 7 fF off gn, so the
+       wake kick, tuned on the schematic with xcgn, may rise from 27 mV toward the 50 mV row once the
+       buffer is drawn.
+     - medium
+     - Open until the buffer is drawn: gp and gn routed alike, xcgn drawn with spare units and retuned
+       from an extracted wake at every corner. Note that the core's extraction now runs pre_layout = 1
+       (X5), which the buffer's will too.
+     - none yet; the wake_kick row on the drawn buffer will cover it
+     - wake kick 3.9, 6.3 and 27.5 mV with the buffer still a schematic (cycle, CI)
+   * - D4
+     - The buffer's area budget assumed 8.5 pF of cap_cmim where the netlist holds 13.3 pF, about
+       20,600 um2 of plates at the core's density.
+     - low
+     - The buffer's budget is 35,000 um2 and the macro's 0.12 mm2 (architecture, Area).
+     - none yet; signoff's javal_buffer.area_um2 once the buffer is drawn
+     - none
    * - D5
      - The plan still gave the old sleep order (S_read before the enables).
      - low

@@ -101,8 +101,7 @@ def hold(runs, out):
                                   "fb - fs is not held while asleep, because S_read is open and cfb floats.",
                                   ncols=2, gridspec_kw={"width_ratios": (3, 2)})
     for corner in CORNERS:
-        names = ["VOUT", "read", "fbfs", "fs", "ms", "mb", "mt", "t", "fb"]
-        times, columns = table(record(runs, "droop", corner, "droop.txt", f"{corner}_temp_70"), names)
+        times, columns = table(record(runs, "droop", corner, "droop.txt", f"{corner}_temp_70"), post.DROOP_COLUMNS)
         vout, fbfs = columns["VOUT"], columns["fbfs"]
         sleeps = post.sleeps(times, columns["read"], columns["read"].max())
         if len(sleeps) != 4:

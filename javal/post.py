@@ -105,14 +105,15 @@ def settled(times, vout, at):
     return measure.mean(times, vout, at + 7e-6, at + 8e-6)
 
 
+DROOP_COLUMNS = ["VOUT", "read", "fbfs", "fs", "ms", "mb", "mt", "t", "fb"]  # droop.txt, as the deck writes it
+FLOATING = ("t", "fs", "fb", "ms", "mb", "mt")  # every node that floats in sleep
 DRIFT_LEAD = 50e-6  # a floating node's drift is fitted from this long after a sleep starts
 DRIFT_TAIL = 5e-6  # until this long before it ends
 
 
 def droop(folder):
     """Change of the settled output between a short and a long sleep, floating and pulled, per ms."""
-    names = ["VOUT", "read", "fbfs", "fs", "ms", "mb", "mt", "t", "fb"]
-    times, columns = measure.read_table(folder / "droop.txt", names)
+    times, columns = measure.read_table(folder / "droop.txt", DROOP_COLUMNS)
     vout = columns["VOUT"]
     found = sleeps(times, columns["read"], logic_high())
     if len(found) != 4:
@@ -120,7 +121,7 @@ def droop(folder):
     first = measure.mean(times, vout, 27e-6, 28e-6)
     levels = [settled(times, vout, rise) for _, rise in found]
     lengths = [rise - fall for fall, rise in found]
-    figures, drifts = {}, {"t": [], "fs": [], "fb": []}
+    figures, drifts = {}, {node: [] for node in FLOATING}
     for label, (short, long), before in (("float", (0, 1), first), ("pulled", (2, 3), levels[1])):
         shift_short = levels[short] - before
         shift_long = levels[long] - levels[short]
@@ -132,7 +133,7 @@ def droop(folder):
             offset = measure.value_at(times, columns[node], rise - 10e-9) - measure.value_at(times, columns["fs"], rise - 10e-9)
             print(f"{node}_minus_fs_{label}_mv = {offset * 1e3:.3f}")
         fall, rise = found[long]
-        for node in ("t", "fs", "fb"):
+        for node in FLOATING:
             # V/s is mV/ms
             drift = measure.slope(times, columns[node], fall + DRIFT_LEAD, rise - DRIFT_TAIL)
             print(f"{node}_drift_{label}_mv_per_ms = {drift:.5f}")

@@ -117,6 +117,8 @@ def test_droop_node_drifts_both_orders(tmp_path, monkeypatch, capsys, t_drifts):
     assert float(printed["fs_drift_float_mv_per_ms"]) == pytest.approx(-0.004, rel=0.02)
     assert float(printed["fs_drift_mv_per_ms"]) == pytest.approx(0.004, rel=0.02)
     assert abs(float(printed["fb_drift_pulled_mv_per_ms"])) < 1e-9
+    for node in ("ms", "mb", "mt"):
+        assert abs(float(printed[f"{node}_drift_float_mv_per_ms"])) < 1e-9
 
 
 def test_slope_known_ramp():

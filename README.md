@@ -133,6 +133,7 @@ so what remains is the simulation's own error, which every held figure carries t
 | t | +6.94 / +5.52 mV/ms | +0.25 / +0.22 mV/ms |
 | fs | +0.015 / +0.010 mV/ms | +0.023 / +0.019 mV/ms |
 | fb | +2.38 / +1.98 mV/ms | +0.61 / +0.66 mV/ms |
+| ms, mb, mt | −0.001, +0.004, +0.003 / −0.008, +0.005, +0.004 mV/ms | −0.009, −0.007, 0.000 / −0.003, −0.011, 0.000 mV/ms |
 
 - The output's drift at 0 C is 0.002 to 0.009 mV/ms at the three corners, and it moved by a few
   thousandths of a mV/ms between largest steps of 0.1, 0.25, 0.3 and 1 us. That is the floor under every
@@ -143,6 +144,9 @@ so what remains is the simulation's own error, which every held figure carries t
 - fs rises about 0.02 mV/ms at every corner and did not move with the step, the method or gmin, so it is
   taken as the models' leakage. fb follows the floating cfb, which S_read and S_tgt really leak, and is
   not bounded.
+- The middle nodes ms, mb and mt move by at most 0.011 mV/ms at slow_cold and 0 C, and by at most
+  0.006 mV/ms at tt (droop measure on the droop records of the CI run; the guards hold them by design,
+  and at 70 C the outer devices' leakage moves them by up to 3.8 mV/ms at fast_hot).
 - The schematic's 0.003 mV/ms was not this effect: its trim units are single instances with m.
 
 The PSRR measure fitted its tone over one period with nothing removed, so the same ramp read as ripple.
