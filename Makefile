@@ -3,7 +3,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ      := build/seq
 RTL      := rtl/javal_seq.sv
 
-.PHONY: all cosim gates logic logic_gates cycle layout core layout_png flow plots records test corners clean
+.PHONY: all cosim gates logic logic_gates cycle layout core layout_png flow plots records test corners cost clean
 
 all: cosim gates layout core
 
@@ -100,6 +100,11 @@ test: all
 	status=0; signoff run signoff/javal.toml || status=$$?; \
 	signoff run signoff/javal_core.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# CPU TIME BY TESTBENCH
+# From the run folders of the last signoff run on both configurations; .ci/run prints it too.
+cost:
+	python3 -m javal.cost build/signoff/javal build/signoff/javal_core
 
 # CROSSED CORNERS AND VREF RANGE, outside CI
 corners: all

@@ -1,12 +1,12 @@
 .subckt javal_seq_cosim DVDD CLK RST_N EN REFRESH READY bias_on buf_on samp guard tgt trim_apply read
 
 * INPUTS
-* Kit buffers give each pin a real load and a real threshold.
-xclk clk_cell CLK DVDD 0 sg13g2_buf_1
+* Kit buffers give each pin a real load and a real threshold. CLK reaches only the sequencer, and its
+* buffer's edges cost about 30 time points a clock, so the clock source meets the bridge directly.
 xrst rst_n_cell RST_N DVDD 0 sg13g2_buf_1
 xen en_cell EN DVDD 0 sg13g2_buf_1
 xrefresh refresh_cell REFRESH DVDD 0 sg13g2_buf_1
-ain [clk_cell rst_n_cell en_cell refresh_cell] [d_clk d_rst_n d_en d_refresh] seq_in
+ain [CLK rst_n_cell en_cell refresh_cell] [d_clk d_rst_n d_en d_refresh] seq_in
 .model seq_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 
 * SEQUENCER

@@ -1,16 +1,15 @@
-JAVAL supply currents, awake and asleep, with the synthesised sequencer on the kit's cells
+JAVAL supply currents of the analog blocks and the drive, awake and asleep
 .include ../cells/javal.spice
-.include ../build/seq/javal_seq_gates.spice
 .include rig.spice
 .include rig_phase.spice
 .param code=16 cload=20p
 
 * SUPPLIES
-* Both rails ramp up from zero as on the chip. The sequencer sits on a DVDD source of its own so
-* that its share is read apart from the drive's.
+* Both rails ramp up from zero as on the chip. The sequencer draws from DVDD too, and its share comes
+* from supply_seq.sp, a run of its own, because its gate netlist costs about seventy times as much
+* a simulated microsecond as the macro.
 vavdd AVDD 0 PWL(0 0 1u {vdd})
 vdvdd DVDD 0 PWL(0 0 1u {dvdd})
-vdvdd_seq DVDD_SEQ 0 PWL(0 0 1u {dvdd})
 
 * MACRO PHASES
 * one refresh in the sequencer's order and spacing, awake to 30 us, then asleep
@@ -24,34 +23,18 @@ vph_read ph_read 0 PWL(0 0 18.998u 0 19u {dvdd} 30.248u {dvdd} 30.25u 0)
 vvcm vcm_src 0 {1.6}
 vvtgt vtgt_src 0 {1.2}
 
-* SEQUENCER
-* Awake and settled, the sequencer idles with EN high and its register clock gated, so only the
-* synchronisers and the clock gate see the 4 MHz clock. Reset, then EN, then 16 clocks of that
-* idle are simulated; the gate netlist costs too much to clock through a whole refresh.
-xseq DVDD_SEQ CLK RST_N EN REFRESH READY seq_bias_on seq_buf_on seq_samp seq_guard seq_tgt seq_trim_apply seq_read
-+ javal_seq_gates
-vclk CLK 0 PULSE(0 {dvdd} 10n 2n 2n 123n 250n 28)
-vrst RST_N 0 PWL(0 0 1.498u 0 1.5u {dvdd})
-ven EN 0 PWL(0 0 1.998u 0 2u {dvdd})
-vrefresh REFRESH 0 0
-
 .tran 1u 60u 0 0.25u uic
 .control
-save i(vavdd) i(vdvdd) i(vdvdd_seq)
+save i(vavdd) i(vdvdd)
 run
 meas tran avdd_active avg i(vavdd) from=26u to=28u
 meas tran dvdd_active avg i(vdvdd) from=26u to=28u
-meas tran seq_idle avg i(vdvdd_seq) from=3u to=7u
 meas tran avdd_sleep avg i(vavdd) from=50u to=60u
 let active_avdd_ua = -avdd_active * 1e6
 let active_dvdd_ua = -dvdd_active * 1e6
-let sequencer_ua = -seq_idle * 1e6
-let active_ua = active_avdd_ua + active_dvdd_ua + sequencer_ua
 let sleep_na = -avdd_sleep * 1e9
-echo "active_ua = $&active_ua"
 echo "active_avdd_ua = $&active_avdd_ua"
 echo "active_dvdd_ua = $&active_dvdd_ua"
-echo "sequencer_ua = $&sequencer_ua"
 echo "sleep_na = $&sleep_na"
 .endc
 .end

@@ -67,7 +67,7 @@ def wake(runs, out):
     fig, (full, band) = figure(f"{made_by('wake')}, {'/'.join(CORNERS)}, 20 pF, {BLOCKS}",
                                nrows=2, sharex=True, gridspec_kw={"height_ratios": (3, 2)})
     for corner in CORNERS:
-        times, columns = table(record(runs, "wake", corner, "wake.txt"), ["VOUT", "EN"])
+        times, columns = table(record(runs, "wake", corner, "wake.txt"), ["VOUT", "EN", "READY"])
         vout, en = columns["VOUT"], columns["EN"]
         rises = numpy.flatnonzero((en[:-1] < en.max() / 2) & (en[1:] >= en.max() / 2))
         if not len(rises):

@@ -15,14 +15,17 @@ def schedule():
     """Pin events of the run and the two wake times: EN 1 ns after a clock edge, then 1 ns before one.
 
     VCM and VTGT are removed in each sleep and come back only for the second refresh. The clock runs in
-    bursts around the refreshes and wakes and is held low through the sleeps.
+    bursts while the sequencer acts: from reset through the first refresh and into sleep, around each wake
+    until READY, and through the second refresh into sleep. Each clock costs about 60 time points.
     """
     first_wake = rig.clock_edge(28.75e-6 + SLEEP) + 1e-9
     second_wake = rig.clock_edge(first_wake + 32.75e-6 + SLEEP) - 1e-9
     en = [(2e-6, 1), (28e-6, 0), (first_wake, 1), (first_wake + 32e-6, 0), (second_wake, 1)]
     refresh = [(3e-6, 1), (3.5e-6, 0), (first_wake + 9.5e-6, 1), (first_wake + 10e-6, 0)]
     sources = [(30e-6, 0), (first_wake + 9e-6, 1), (first_wake + 34e-6, 0)]
-    clock = [(0, 30e-6), (first_wake - 2e-6, first_wake + 34e-6), (second_wake - 2e-6, second_wake + WINDOW + 0.5e-6)]
+    clock = [(0, 29.3e-6), (first_wake - rig.CLOCK_LEAD, first_wake + READY_LIMIT + rig.CLOCK_LEAD),
+             (first_wake + 9.5e-6 - rig.CLOCK_LEAD, first_wake + 32.75e-6 + rig.CLOCK_LEAD),
+             (second_wake - rig.CLOCK_LEAD, second_wake + READY_LIMIT + rig.CLOCK_LEAD)]
     stimulus = rig.Stimulus(stop=second_wake + WINDOW + 0.5e-6, en=en, refresh=refresh, clock=clock,
                             vcm=[(time, level * rig.VCM) for time, level in sources],
                             vtgt=[(time, level * rig.VTGT) for time, level in sources])

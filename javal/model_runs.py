@@ -2,7 +2,7 @@
 
 import math
 
-from . import measure, model, post, rig, sim
+from . import measure, model, post, rig, sim, wake
 
 HOT = 70.0  # droop is taken at the top of the temperature range
 VECTORS = ["VOUT", "ph_bias_on", "ph_buf_on", "xdut.bias_on_h", "xdut.buf_on_h", "xdut.nb", "xdut.xbuf.gp",
@@ -158,8 +158,7 @@ def noise(folder, corner):
 
 def transistor_wake(folder, corner):
     """The wake testbench itself: EN to within 0.5 mV into 20 pF, output and bias from off."""
-    sim.run(sim.plain_deck("wake", corner, folder), "wake", folder)
-    times, columns = measure.read_table(folder / "wake.txt", ["VOUT", "EN"])
+    times, columns = wake.run(folder, "20p")
     return post.wake_settle(times, columns["VOUT"], columns["EN"], corner["dvdd"])
 
 

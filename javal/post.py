@@ -41,15 +41,14 @@ def wake(folder):
 
     Also READY against that settling, and the largest departure from the settled output in the 0.5 us after READY.
     """
-    times, columns = measure.read_table(folder / "wake.txt", ["VOUT", "EN"])
-    ready_times, ready_columns = measure.read_table(folder / "wake_ready.txt", ["READY"])
+    times, columns = measure.read_table(folder / "wake.txt", ["VOUT", "EN", "READY"])
     vout = columns["VOUT"]
     en = measure.crossing(times, columns["EN"], logic_high() / 2, after=40e-6)
     final = measure.mean(times, vout, times[-1] - 1e-6, times[-1])
     settle = wake_settle(times, vout, columns["EN"], logic_high())
     low = measure.crossing(times, vout, 0.2 * final, after=en)
     high = measure.crossing(times, vout, 0.8 * final, after=low)
-    ready = measure.crossing(ready_times, ready_columns["READY"], logic_high() / 2, after=en)
+    ready = measure.crossing(times, columns["READY"], logic_high() / 2, after=en)
     after_ready = measure.worst_error(times, vout, final, ready, ready + AFTER_READY)
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"slope_v_per_us = {0.6 * final / (high - low) * 1e-6:.4f}")
@@ -186,7 +185,7 @@ def startup(folder):
     print(f"bias_start_us = {max(figures.values()) * 1e6:.4f}")
 
 
-BENCHES = {"wake": wake, "droop": droop, "psrr": psrr, "startup": startup}
+BENCHES = {"droop": droop, "psrr": psrr, "startup": startup}
 
 if __name__ == "__main__":
     try:

@@ -54,6 +54,7 @@ def models(header):
 
 PHASES = ["bias_on", "buf_on", "samp", "guard", "tgt", "trim_apply", "read"]
 STEP = 250e-9  # one sequencer clock between the moves of the hold edge
+CLOCK_LEAD = 2 * STEP  # a clock burst starts this long ahead of a pin edge and runs this long past the last act
 SAMPLING = 16e-6
 SETTLE = 4e-6
 WAKE_GUARD = 14 * STEP  # a wake's guards close 3.5 us after EN at the earliest, 1 us before READY
@@ -97,20 +98,27 @@ class Stimulus:
     extra: list = dataclasses.field(default_factory=list)  # bench lines of the run's own
 
 
-def clock_sources(bursts):
-    """Series PULSE sources that clock only inside the bursts, in phase with one free-running 4 MHz clock.
+def clock_source(bursts):
+    """A PWL source that clocks only inside the bursts, in phase with one free-running 4 MHz clock.
 
-    A clock edge costs about 60 time points in the kit's cells, so long sleeps run with the clock held low.
+    Each corner of each edge is a PWL point, so that ngspice lands on every edge. A clock costs about 30
+    time points, so long sleeps run with the clock held low. PULSE sources with a delay of tens of
+    microseconds lose the breakpoints at the ends of their edges after the first pulse, and then step
+    8 ns past an edge.
     """
-    lines, node = [], "CLK"
-    for index, (start, stop) in enumerate(bursts):
+    points, last = ["0 0"], -1.0
+    for start, stop in bursts:
         first = clock_edge(start) - EDGE / 2
         count = int((stop - first) // CLOCK_PERIOD) + 1
-        below = "0" if index == len(bursts) - 1 else f"clk{index + 1}"
-        lines.append(f"vclk{index} {node} {below} PULSE(0 {{dvdd}} {first:.12g} {EDGE} {EDGE} "
-                     f"{CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD} {count})")
-        node = below
-    return lines
+        if first <= last:
+            raise ValueError(f"clock burst from {start:g} s overlaps the one before")
+        for index in range(count):
+            rise = first + index * CLOCK_PERIOD
+            fall = rise + CLOCK_PERIOD / 2
+            points += [f"{rise:.12g} 0", f"{rise + EDGE:.12g} {{dvdd}}", f"{fall - EDGE:.12g} {{dvdd}}", f"{fall:.12g} 0"]
+            last = fall
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "vclk CLK 0 PWL(" + "\n+ ".join(lines) + ")"
 
 
 def sequencer(stimulus, folder, logic_high):
@@ -119,7 +127,7 @@ def sequencer(stimulus, folder, logic_high):
     return [
         sim.project_text(sim.ROOT / "benches" / "javal_seq_cosim.spice").replace(str(sim.COSIM_MODEL), f"./{link.name}"),
         "xseq DVDD CLK RST_N EN REFRESH READY bias_on buf_on samp guard tgt trim_apply read javal_seq_cosim",
-        *clock_sources(stimulus.clock),
+        clock_source(stimulus.clock),
         "vrst RST_N 0 " + pwl([(0, 0), (stimulus.reset_release, logic_high)]),
         "ven EN 0 " + pwl([(0, 0)] + [(time, level * logic_high) for time, level in stimulus.en]),
         "vrefresh REFRESH 0 " + pwl([(0, 0)] + [(time, level * logic_high) for time, level in stimulus.refresh]),
@@ -131,7 +139,7 @@ def probe(vector):
     return vector if "(" in vector else f"v({vector})"
 
 
-def deck(name, stimulus, code, vectors, record, production=False, temp=None):
+def deck(name, stimulus, code, vectors, record, production=False, temp=None, cload="20p"):
     """The deck of one run. production holds 27 C and nominal supplies whatever the corner; temp sets another temperature."""
     folder, header, netlist = sim.signoff_files()
     corner = dict(PRODUCTION if production else sim.corner_parameters())
@@ -147,7 +155,7 @@ def deck(name, stimulus, code, vectors, record, production=False, temp=None):
         f'.include "{netlist}"',
         f'.include "{os.path.expandvars(sim.STDCELLS)}"',
         f'.include "{sim.ROOT / "cells" / "javal.spice"}"',
-        f".param vdd={corner['vdd']} dvdd={corner['dvdd']} code={code} cload=20p",
+        f".param vdd={corner['vdd']} dvdd={corner['dvdd']} code={code} cload={cload}",
         f".temp {corner['temp']}",
         "vavdd AVDD 0 PWL(0 0 1u {vdd})",
         "vdvdd DVDD 0 PWL(0 0 1u {dvdd})",

@@ -152,7 +152,7 @@ def tail(time):
 
 def wake_record(folder, ready_at, bumps=()):
     """EN at 50 us, a 1 V/us slew from 51 us with a 0.3 us exponential tail, and 20 ns steps of (start, volts)."""
-    rows, ready, time = [], [], 0.0
+    rows, time = [], 0.0
     while time <= 64e-6:
         en = 1.2 if time >= 50e-6 else 0.0
         if time < 51e-6:
@@ -162,11 +162,9 @@ def wake_record(folder, ready_at, bumps=()):
         else:
             vout = 1.2 - tail(time)
         vout += sum(volts for start, volts in bumps if start <= time < start + 20e-9)
-        rows.append([(time, vout), (time, en)])
-        ready.append([(time, 1.2 if time >= ready_at else 0.0)])
+        rows.append([(time, vout), (time, en), (time, 1.2 if time >= ready_at else 0.0)])
         time += 5e-9
     write(folder / "wake.txt", rows)
-    write(folder / "wake_ready.txt", ready)
 
 
 def wake_figures(folder, monkeypatch, capsys):
@@ -207,14 +205,19 @@ def test_wake_without_ready_fails(tmp_path, monkeypatch, capsys):
     wake_record(tmp_path, 70e-6)
     with pytest.raises(measure.MeasureError, match="rising crossing"):
         wake_figures(tmp_path, monkeypatch, capsys)
-    (tmp_path / "wake_ready.txt").unlink()
+    (tmp_path / "wake.txt").write_text("0 0 0 0\n1e-9 0 1e-9 0\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        wake_figures(tmp_path, monkeypatch, capsys)
+    (tmp_path / "wake.txt").unlink()
     with pytest.raises(OSError):
         wake_figures(tmp_path, monkeypatch, capsys)
 
 
 def test_wake_garbled_ready_record_fails(tmp_path, monkeypatch, capsys):
     wake_record(tmp_path, 54.6e-6)
-    (tmp_path / "wake_ready.txt").write_text("0 0\n1e-9 0\n2e-9 nan\n")
+    lines = (tmp_path / "wake.txt").read_text().split("\n")
+    lines[100] = " ".join(lines[100].split()[:-1] + ["nan"])
+    (tmp_path / "wake.txt").write_text("\n".join(lines))
     with pytest.raises(measure.MeasureError, match="finite"):
         wake_figures(tmp_path, monkeypatch, capsys)
 

@@ -11,13 +11,29 @@ def test_clock_edge_lies_on_the_free_running_grid():
     assert (edge - first) / rig.CLOCK_PERIOD == pytest.approx(round((edge - first) / rig.CLOCK_PERIOD), abs=1e-6)
 
 
-def test_clock_bursts_keep_one_phase():
-    lines = rig.clock_sources([(0, 30e-6), (1e-3, 1.01e-3)])
-    assert lines[0].startswith("vclk0 CLK clk1 PULSE(") and lines[1].startswith("vclk1 clk1 0 PULSE(")
-    for line in lines:
-        start = float(line.split("PULSE(")[1].split()[2])
-        cycles = (start + rig.EDGE / 2 - rig.CLOCK_DELAY - rig.EDGE / 2) / rig.CLOCK_PERIOD
+def clock_points(line):
+    words = line.split("PWL(")[1].rstrip(")").replace("\n+", " ").split()
+    return [(float(time), level) for time, level in zip(words[::2], words[1::2])]
+
+
+def test_clock_bursts_keep_one_phase_and_every_edge_corner():
+    line = rig.clock_source([(0, 30e-6), (1e-3, 1.01e-3)])
+    assert line.startswith("vclk CLK 0 PWL(0 0 ")
+    points = clock_points(line)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    rises = [time for (time, level), (_, after) in zip(points, points[1:]) if level == "0" and after == "{dvdd}"]
+    assert len(rises) == 120 + 40
+    for rise in rises:
+        cycles = (rise + rig.EDGE / 2 - rig.clock_edge(0)) / rig.CLOCK_PERIOD
         assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    # 2 ns edges and a half-period high
+    assert [time - times[1] for time in times[1:5]] == pytest.approx([0, rig.EDGE, rig.CLOCK_PERIOD / 2 - rig.EDGE, rig.CLOCK_PERIOD / 2])
+
+
+def test_overlapping_clock_bursts_fail():
+    with pytest.raises(ValueError):
+        rig.clock_source([(0, 30e-6), (29e-6, 40e-6)])
 
 
 def test_wakes_sit_either_side_of_a_clock_edge():
@@ -41,3 +57,22 @@ def test_refresh_phases_keep_the_hold_edge_order():
 
 def test_pwl_edges_are_centred_on_the_time_given():
     assert rig.pwl([(0, 0), (1e-6, 1.2)]) == "PWL(0 0 9.985e-07 0 1.0015e-06 1.2)"
+
+
+def test_cycle_clock_runs_wherever_the_sequencer_acts():
+    stimulus, wakes = cycle.schedule()
+    refresh_clocks = 5 * rig.STEP + rig.SAMPLING + 4 * rig.STEP + rig.SETTLE  # synchroniser, start, sample, hold, settle
+    acts = [(time, time + 4 * rig.STEP) for time, level in stimulus.en if level == 0]
+    acts += [(time, time + cycle.READY_LIMIT) for time in wakes]
+    acts += [(time, time + refresh_clocks) for time, level in stimulus.refresh if level == 1]
+    assert len(acts) == 6
+    for start, stop in acts:
+        assert any(first < start and stop < last for first, last in stimulus.clock), (start, stop)
+
+
+def test_cycle_clock_is_held_low_through_the_sleeps():
+    stimulus, wakes = cycle.schedule()
+    held = sum(last - first for first, last in stimulus.clock)
+    assert held < 70e-6
+    for wake in wakes:
+        assert not any(first < wake - cycle.SLEEP / 2 < last for first, last in stimulus.clock)
