@@ -386,7 +386,8 @@ What was not simulated
 - Wire resistance, and the layout of javal_bias, javal_drive, javal_buffer and the sequencer. Only the
   core is drawn, and it is extracted for capacitance only.
 - The sequencer's gate delays in the analog runs. The co-simulation runs the RTL in Icarus behind ideal
-  bridges and the kit's buffers; the gate netlist runs the same testbench without timing.
+  bridges and the kit's buffers (on every pin but CLK); the gate netlist runs the same testbench without
+  timing.
 - Leakage of the cap_cmim dielectric and its dielectric absorption, which the kit's model lacks.
 - Temperatures outside 0 to 70 C, supply ramps other than the startup testbench's, ESD and substrate
   coupling from the rest of the chip.

@@ -143,6 +143,17 @@ Run time of the clock
    low through each long sleep. The trim, droop and supply rejection testbenches drive the seven phase
    inputs from bench sources in the sequencer's order and spacing, and run no clock at all.
 
+Clock edges lost behind a long PULSE delay
+   The clock ran in bursts from PULSE sources in series, one a burst, each delayed to its burst's start.
+   A PULSE whose delay is tens of microseconds sets the breakpoint at the start of each edge but, after
+   its first pulse, not the one at the end, so ngspice stepped 8 ns past the edge. The kit's buffer on
+   CLK hid that: its fast output edge made the step control cut back, at about 60 time points and 20
+   rejected ones a clock, more than half of a wake or cycle run. Without that buffer the event reached
+   the sequencer 7 ns late. The clock is now one PWL source with every corner of every edge (one run
+   of a scratch deck on a resistor showed the PULSE's lost breakpoints, and one wake run at tt READY
+   7 ns late), and it meets the bridge directly. A clock now costs about 30 time points. The wake at tt
+   reads 2.2599 us against 2.2592 us, and READY moved by 0.2 ns.
+
 Time reversal behind the Icarus bridge
    The cycle testbench at fast_hot stopped with "time reversal in Icarus Shim VPI" at the second wake,
    where EN rises 1 ns before a clock edge. The corners of the EN ramp fell on the clock's 50% point, and
@@ -220,6 +231,13 @@ Gate netlist through a whole refresh
    its flops changed state. The supply testbench now simulates the gate netlist through reset, EN and
    16 clocks of its gated idle, which is the state it is in while the macro is awake, and drives the
    macro's phase inputs from bench sources.
+
+Gate netlist beside the macro in the supply testbench
+   The sequencer's gate netlist took 92 ms a time point against about 8 ms for the macro, and it was
+   evaluated through all 60 us of the supply testbench although only 4 us of its idle were read. The
+   run took 5.6 minutes. The sequencer now runs alone in supply_seq.sp through reset, EN and eight clocks
+   of its gated idle, the macro runs without it, and javal/supply.py adds the shares. The pair takes
+   about two minutes, and the active current at tt moved from 16.1506 to 16.1523 uA.
 
 Guards closed with READY
    The wake handed over to the awake state with the guards and READY set on one clock. Closing the

@@ -1,6 +1,6 @@
 import pytest
 
-from javal import cycle, rig
+from javal import cycle, rig, wake
 
 
 def test_clock_edge_lies_on_the_free_running_grid():
@@ -59,15 +59,35 @@ def test_pwl_edges_are_centred_on_the_time_given():
     assert rig.pwl([(0, 0), (1e-6, 1.2)]) == "PWL(0 0 9.985e-07 0 1.0015e-06 1.2)"
 
 
+REFRESH_CLOCKS = 5 * rig.STEP + rig.SAMPLING + 4 * rig.STEP + rig.SETTLE  # synchroniser, start, sample, hold, settle
+
+
+def acts(stimulus, wakes, ready):
+    """Spans in which the sequencer acts: sleep entry after EN falls, wake to READY, and each refresh."""
+    spans = [(time, time + 4 * rig.STEP) for time, level in stimulus.en if level == 0]
+    spans += [(time, time + ready) for time in wakes]
+    spans += [(time, time + REFRESH_CLOCKS) for time, level in stimulus.refresh if level == 1]
+    return spans
+
+
+def clocked(stimulus, span):
+    return any(first < span[0] and span[1] < last for first, last in stimulus.clock)
+
+
 def test_cycle_clock_runs_wherever_the_sequencer_acts():
     stimulus, wakes = cycle.schedule()
-    refresh_clocks = 5 * rig.STEP + rig.SAMPLING + 4 * rig.STEP + rig.SETTLE  # synchroniser, start, sample, hold, settle
-    acts = [(time, time + 4 * rig.STEP) for time, level in stimulus.en if level == 0]
-    acts += [(time, time + cycle.READY_LIMIT) for time in wakes]
-    acts += [(time, time + refresh_clocks) for time, level in stimulus.refresh if level == 1]
-    assert len(acts) == 6
-    for start, stop in acts:
-        assert any(first < start and stop < last for first, last in stimulus.clock), (start, stop)
+    spans = acts(stimulus, wakes, cycle.READY_LIMIT)
+    assert len(spans) == 6
+    assert all(clocked(stimulus, span) for span in spans)
+
+
+def test_wake_clock_runs_wherever_the_sequencer_acts():
+    stimulus = wake.stimulus()
+    assert wake.WAKE - rig.clock_edge(wake.WAKE - 5e-9) == pytest.approx(1e-9, abs=1e-12)
+    spans = acts(stimulus, [wake.WAKE], 4.75e-6 + rig.STEP)
+    assert len(spans) == 3
+    assert all(clocked(stimulus, span) for span in spans)
+    assert stimulus.stop > wake.WAKE + 10e-6
 
 
 def test_cycle_clock_is_held_low_through_the_sleeps():

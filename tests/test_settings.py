@@ -50,13 +50,7 @@ def test_every_deck_steps_at_most_the_largest_step():
         assert largest_step(line) <= rig.LARGEST_STEP * (1 + 1e-9), f"{deck}: {line}"
 
 
-def test_command_benches_step_at_most_the_largest_step(tmp_path, monkeypatch):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(".temp 27\n")
-    netlist.write_text("* cells\n")
-    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
-                        "SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.2", "SIGNOFF_TEMP": "27"}.items():
-        monkeypatch.setenv(name, str(value))
+def test_command_benches_step_at_most_the_largest_step(signoff_run):
     stimulus = rig.Stimulus(stop=40e-6, phases=rig.refresh_phases(2e-6))
     deck = rig.deck("settings", stimulus, 16, ["VOUT"], "settings.txt")
     lines = [line for line in deck.split("\n") if line.lower().startswith(".tran")]

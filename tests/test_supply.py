@@ -7,14 +7,8 @@ SEQUENCER_LOG = "sequencer_ua = 0.125\n"
 
 
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
+def bench(signoff_run, monkeypatch):
     """The supply bench with its two runs replaced by canned logs, keyed by deck name."""
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(".temp 27\n")
-    netlist.write_text("* cells\n")
-    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
-                        "SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.2", "SIGNOFF_TEMP": "27"}.items():
-        monkeypatch.setenv(name, str(value))
     logs = {"supply": MACRO_LOG, "supply_seq": SEQUENCER_LOG}
     monkeypatch.setattr(sim, "plain_deck", lambda name, corner, folder: name)
     monkeypatch.setattr(sim, "run", lambda deck, name, folder: logs[deck])
