@@ -225,7 +225,7 @@ Performance
 -----------
 
 Every row of the specification at the three corners, from ``.ci/run`` in a clean clone of commit
-59780ce (``signoff run signoff/javal.toml``). The core is its extraction, with its cap_cmim units merged
+a7ccbe4 (``signoff run signoff/javal.toml``). The core is its extraction, with its cap_cmim units merged
 per plate, and javal_bias, javal_drive and javal_buffer are schematics with estimated wire loads. Every
 transient runs gear integration with a largest step of 0.25 us, and the hold row at 0 C shows the charge
 that the simulation itself loses on the floating nodes: 0.003 to 0.009 mV/ms at the output, a floor
@@ -304,7 +304,7 @@ on the extracted core, and never from the wake that it is compared with.
      - e_lin e^(−ζω_n t)/√(1 − ζ²), t counted from the end of the slew, for a wake from 0 V
      - all of the above
 
-The model's wake agrees with the transistors within 3.8% at tt, 7.9% at slow_cold and 4.8% at fast_hot, against the 15% of its row.
+The model's wake agrees with the transistors within 3.9% at tt, 7.9% at slow_cold and 4.8% at fast_hot, against the 15% of its row.
 Beside it, the model and the transistors on the held error at code 16, the droop and the slew rate:
 
 .. include:: model_results.rst

@@ -32,7 +32,7 @@ The core (storage pair, switches, trim array and input pairs) is drawn in Magic 
 simulates its extraction, with javal_bias, javal_drive and javal_buffer as schematics. signoff reports
 such a mix as "met on the schematic". The extraction is simulated as `javal/extracted.py` gives it
 (below), with gear integration and a largest time step of 0.25 us in every transient. The figures
-below come from `.ci/run` in a clean clone of commit 59780ce; the worst value over the loads is given
+below come from `.ci/run` in a clean clone of commit a7ccbe4; the worst value over the loads is given
 where a row sweeps them. Every row of the specification is met at every corner. Of the project's own
 rows, the sampled noise misses at fast_hot and stands in signoff/pending, beside two hazards of the
 sampling Miller pair. doc/datasheet.rst gives the same table with the limits' wording, the model beside
@@ -40,15 +40,15 @@ the transistors, the error budget and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| cycle error, 1 ms asleep, 5 us after wake | 1.5 mV | 0.0079 mV | 0.0185 mV | 0.0071 mV | cycle |
+| cycle error, 1 ms asleep, 5 us after wake | 1.5 mV | 0.0076 mV | 0.0189 mV | 0.0071 mV | cycle |
 | held error after trim | 1 mV | 0.0135 mV | 0.0167 mV | 0.0021 mV | trim |
 | held error after trim, 10 mismatch samples at tt | 1 mV | 0.0926 mV |  |  | trim |
 | wake from EN into 20 pF, to 0.5 mV | 5 us | 2.26 us | 3.07 us | 1.68 us | wake |
-| wake from EN unloaded and into 50 pF (own row) | 5 us | 3.76 us | 3.76 us | 3.76 us | wake |
-| unloaded output in the 0.5 us after READY (own row) | 0.5 mV | 0.0012 mV | 0.0050 mV | 0.0015 mV | wake |
+| wake from EN unloaded and into 50 pF (own row) | 5 us | 3.76 us | 3.76 us | 3.77 us | wake |
+| unloaded output in the 0.5 us after READY (own row) | 0.5 mV | 0.0011 mV | 0.0049 mV | 0.0015 mV | wake |
 | last departure over 0.5 mV to READY, 20 pF (own row) | ≥ 0 us | 2.49 us | 1.68 us | 3.07 us | wake |
-| the same, unloaded and into 50 pF (own row) | ≥ 0 us | 0.99 us | 0.99 us | 0.99 us | wake |
-| model wake against transistors | 15% | 3.8% | 7.9% | 4.8% | model |
+| the same, unloaded and into 50 pF (own row) | ≥ 0 us | 0.99 us | 0.99 us | 0.98 us | wake |
+| model wake against transistors | 15% | 3.9% | 7.9% | 4.8% | model |
 | wake kick, VOUT from its held value until READY | 50 mV | 3.9 mV | 6.3 mV | 27.5 mV | cycle |
 | bias start | 5 us | 0.22 us | 0.25 us | 0.20 us | startup |
 | shifted controls not off with DVDD absent | 0 | 0 | 0 | 0 | startup |
@@ -98,7 +98,7 @@ corner, in the model testbench, and is compared there with the transistor wake f
 
 | Corner | Model wake | Transistor wake | Difference |
 |---|---|---|---|
-| tt | 2.17 us | 2.26 us | 3.8% |
+| tt | 2.17 us | 2.26 us | 3.9% |
 | slow_cold | 2.82 us | 3.07 us | 7.9% |
 | fast_hot | 1.76 us | 1.68 us | 4.8% |
 
@@ -287,26 +287,107 @@ the core's netlist for the testbenches (`make core`).
 | `make corners` | crossed corners and the VREF range into doc/corners.rst |
 | `make layout_png` | doc/javal_core_layout.png from the GDS that signoff's extraction writes |
 | `make logic_gates` | the sequencer testbench on the synthesised gate netlist |
+| `make cost` | CPU minutes by testbench and planted fault of the last `signoff run` on both configurations |
 
 The datasheet's tables (doc/results.rst, doc/model_results.rst), its records (doc/records.rst) and
 its plots were made from the records of the CI run named in each, by `python3 doc/results.py`,
-`python3 -m javal.records` and `python3 doc/plots.py --signoff` on that run's build/signoff/javal, the
-CI run of 59780ce for all of them.
+`python3 -m javal.records` and `python3 doc/plots.py --signoff` on that run's build/signoff/javal: the
+tables and plots from the CI run of a7ccbe4, the records from that of 59780ce. The model's parameters
+come from block runs that did not change between the two.
 
-`.ci/run` took 1768 s in a clean clone of commit 59780ce on this machine's 8 cores, against 1029 s at
-be77a0a. Of that, the `signoff run` on signoff/javal.toml took 1403 s for its rows and 231 s for the
-planted faults, and the one on signoff/javal_core.toml about two minutes. The increase comes from six
-more wake runs (the loads of 0 and 50 pF, about 4.5 minutes each), three more droop runs (the hold at
-0 C) and the 0.25 us largest step. Against a 1 us step, single runs at tt outside CI took about 40 s
-more for the cycle testbench (8.2 against 7.5 minutes), 30 s more a droop run and about 40 s more a
-supply run, and the same for the wake. The same cycle run read an error of 0.0195 mV with the 1 us step
-against 0.0079 mV. The cycle and model testbenches are the longest single runs, about 9 to 10 minutes
-a corner.
+`make cost` prints the CPU minutes of each testbench and planted fault from the run folders of the last
+`signoff run` on both configurations, and `.ci/run` ends with the same table, its wall time and its CPU
+time. See "CI time" below.
 
 `signoff run --release` was not run on commit 59780ce. It would end SIGNOFF FAIL on both configurations:
 on signoff/javal.toml on the sampled-noise row, and on signoff/javal_core.toml on the droop row that
 awaits the other three blocks' layouts, because a release accepts no open item. It was last run on the
 clean clone of 455bc83, with the same two results.
+
+## CI time
+
+CI must finish within 120 minutes on a machine of two cores, which leaves about 200 CPU minutes. Each
+run is one single-threaded ngspice (or Icarus) process in a folder of its own, and signoff runs no more
+of them at once than there are cores, so a run's time from the command file that signoff writes as it
+starts it to the last file that it leaves is its CPU time. `javal/cost.py` adds those times up by
+testbench. On 8 cores the table's total agrees with the CPU time of `.ci/run` itself within 0.3%, and
+the testbenches that did not change read up to a minute apart between the two runs below, which is the
+spread of the measure on a loaded machine. On 2 cores the reruns of the planted faults overlap, and the
+table gave them 9.4 and 7.8 minutes for about 4.6 and 4.2 of CPU. The flow's OpenROAD steps run on two
+threads, so its CPU time may be up to twice what the table gives.
+
+| Testbench or planted fault | Runs | 06043a0 | a7ccbe4 |
+|---|---|---|---|
+| wake | 9 | 38.7 | 10.0 |
+| cycle | 3 | 24.1 | 11.2 |
+| model | 3 | 22.0 | 12.9 |
+| droop | 6 | 11.5 | 9.8 |
+| supply | 2 | 11.3 | 4.2 |
+| trim | 13 | 9.4 | 10.2 |
+| droop (javal_core) | 3 | 5.1 | 5.3 |
+| stability | 9 | 5.0 | 4.3 |
+| buffer_miller_caps_quarter (stability) | 9 | 4.6 | 4.6 |
+| transfer | 3 | 4.4 | 5.4 |
+| startup | 3 | 4.4 | 4.5 |
+| drive_trim_bits_swapped (transfer) | 3 | 4.3 | 4.2 |
+| psrr | 3 | 3.3 | 2.6 |
+| noise | 3 | 3.3 | 2.6 |
+| offset | 3 | 2.5 | 3.1 |
+| flow | 1 | 2.2 | 2.0 |
+| layout_guard_on_vout, logic, seq_read_closes_with_tgt | 3 | 0.1 | 0.1 |
+| all, from the run folders | 79 | 156.0 | 97.0 |
+| `.ci/run`, CPU minutes | | 156.3 | 97.2 |
+| `.ci/run` on 8 cores, wall | | 1512 s | 957 s |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), wall | | | 2832 s |
+| `.ci/run` on 2 cores, CPU minutes | | | 91.8 |
+
+CPU minutes of clean clones on this machine (AMD EPYC, 8 cores); the run on 2 cores is a clean clone of
+920b5a4, which differs from a7ccbe4 only in tests and failure notes. Every row, corner, mismatch sample
+and planted fault still runs, and no limit or gate changed. Three changes made the difference:
+
+- **The clock.** A 4 MHz clock in the kit's cells cost about 60 accepted and 20 rejected time points a
+  clock, more than half of every wake, cycle and model run, and a wake run took 4.5 minutes. The clock
+  ran from PULSE sources delayed to each burst, and a PULSE delayed by tens of microseconds loses the
+  breakpoints at the ends of its edges after its first pulse, so only the fast edges of the kit's buffer
+  on CLK kept the step control on the clock. The clock is now one PWL source with every corner of every
+  edge, and it drives the sequencer's bridge directly: CLK reaches nothing but the RTL in Icarus, so that
+  buffer loaded no circuit of the macro. A clock now costs about 30 time points (doc/failures.rst).
+- **The clock runs only where the sequencer acts**: through a refresh and into sleep, and from two
+  clocks before each wake until READY. The wake testbench ran 217 clocks and now runs 149, the cycle
+  testbench 306 and now 263. The wake testbench moved onto the shared rig (`javal/wake.py`), which the
+  model testbench's transistor wake also uses, so that both build the clock the same way.
+- **The sequencer's supply current from a run of its own.** Its gate netlist costs about 92 ms a time
+  point against 8 ms for the macro, and it ran through all 60 us of the supply testbench for the 4 us of
+  idle that are read. It now runs alone through reset, EN and eight clocks of idle (benches/supply_seq.sp),
+  and `javal/supply.py` adds its share to the macro's.
+
+The 0.25 us largest step stays in every transient. Each one reads an output that the buffer drives from
+the held nodes, except the supply runs, whose step the clock and the gate netlist set anyway. The decks
+already saved only the nodes that their measures read, and the matrix load takes 85% of a wake run.
+
+Every figure of the changed testbenches moved by less than a tenth of its margin; the rows of the other
+testbenches read the same to the last digit. At the three corners (tt, slow_cold, fast_hot):
+
+| Row | 06043a0 | a7ccbe4 |
+|---|---|---|
+| cycle error (mV) | 0.0079, 0.0185, 0.0071 | 0.0076, 0.0189, 0.0071 |
+| wake kick (mV) | 3.9473, 6.2579, 27.4998 | 3.9441, 6.2616, 27.5059 |
+| wake into 20 pF (us) | 2.2592, 3.0677, 1.6776 | 2.2599, 3.0674, 1.6786 |
+| wake unloaded and into 50 pF, worse (us) | 3.7584, 3.7574, 3.7577 | 3.7585, 3.7574, 3.7664 |
+| unloaded output after READY (mV) | 0.00115, 0.00499, 0.00151 | 0.00114, 0.00494, 0.00150 |
+| last departure to READY, 20 pF (us) | 2.4912, 1.6829, 3.0727 | 2.4907, 1.6832, 3.0720 |
+| the same, 0 and 50 pF, worse (us) | 0.9920, 0.9932, 0.9926 | 0.9921, 0.9932, 0.9842 |
+| model wake against transistors (%) | 3.822, 7.925, 4.824 | 3.851, 7.915, 4.762 |
+| active current at tt (uA) | 16.1506 | 16.1523 |
+| sleep current at tt and 70 C (nA) | 0.428606 | 0.428589 |
+
+The largest move is the unloaded wake at fast_hot, 8.7 ns against a margin of 1.24 us. The guards' kick
+ends that wake, and its tail crosses the 0.5 mV band at a shallow slope, so a shift of a fraction of a
+nanosecond in the guards' closing and a different time grid move the crossing by some nanoseconds. READY
+moved by 0.3 ns at most, and now comes 4.7506 us after EN at every corner: the clock's event reaches the
+sequencer at the bridge's threshold on the source's ramp, no longer behind a buffer whose delay follows
+the corner. The cycle error's moves of 0.3 and 0.4 uV are below the simulation's own floor (the hold row
+at 0 C).
 
 ## Layout of the repository
 
@@ -315,7 +396,7 @@ clean clone of 455bc83, with the same two results.
 | cells/ | one subcircuit a block: javal_bias, javal_core, javal_drive, javal_buffer, and the macro javal.spice |
 | rtl/ | the sequencer javal_seq.sv |
 | benches/ | ngspice testbenches named after their figure's prefix, and the shared testbench circuits |
-| javal/ | the production trim procedure, the model and its block runs, the duty-cycled records, the cycle, trim, transfer and offset command benches, the measurements, and the crossed-corner runs |
+| javal/ | the production trim procedure, the model and its block runs, the duty-cycled records, the cycle, wake, supply, trim, transfer and offset command benches, the measurements, the crossed-corner runs, and the CPU table of a run |
 | layout/ | the core's Magic script and the script that renders its picture |
 | flow/ | the ORFS configuration and script for the sequencer, and its synthesis to the kit's cells for the co-simulation |
 | signoff/ | javal.toml (the whole macro), javal_core.toml (the drawn core), the locked limits, and the pending list |
