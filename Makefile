@@ -104,7 +104,7 @@ test: all
 # CPU TIME BY TESTBENCH
 # From the run folders of the last signoff run on both configurations; .ci/run prints it too.
 cost:
-	python3 -m javal.cost build/signoff/javal build/signoff/javal_core
+	python3 -m javal.cost
 
 # CROSSED CORNERS AND VREF RANGE, outside CI
 corners: all

@@ -521,3 +521,62 @@ is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/
        on one clock.
      - logic testbench (read falls with bias_on at every sleep)
      - no failure (logic, CI)
+
+Review of the planned refresh from the on-chip bandgap
+------------------------------------------------------
+
+The plan's refresh from an on-chip sampled bandgap was reviewed before any of it was built, and found B1
+to B5. The internal mode, its bandgap and its testbenches are not built yet, so every finding below is
+open, covered by no test or run so far, and listed with the fix that the plan took. The CI time on which
+B5 draws is that of the external mode today: 97.2 CPU minutes and 957 s on 8 cores (CI of a7ccbe4,
+README, CI time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - First figure
+   * - B1
+     - The unfiltered 1.6 V tap puts its noise on fs up to about 140 kHz while fb follows it only below
+       the sampling loop's crossover, so the held fs − fb keeps 57 to 72 uV of it.
+     - high
+     - The tap reaches VCM through R_v, and the noise table carries R_f's kT/CF and the VCM term.
+     - none yet; the internal noise testbench, with the bandgap's, R_f's and the tap's shares apart
+     - none
+   * - B2
+     - Below the emitters' turn-on the core's branch nodes differ by less than 3 sigma of the
+       amplifier's offset, so a start-up that lets go early can leave the core dead on an adverse sample.
+     - high
+     - The start-up holds until the emitter node is above turn-on; the start-up row also runs on the
+       ten-sample mismatch draw at tt.
+     - none yet; the bandgap start-up row at the corners and on the mismatch draw
+     - none
+   * - B3
+     - The plan's sleep table split the 100 nA row exactly, so new shifters and the bandgap would take
+       it to about 125 nA.
+     - medium
+     - The table was a split, not an estimate. The macro draws 0.43 nA asleep at tt and 70 C, and the
+       new parts get at most 5 nA.
+     - none yet; the sleep row at 70 C with every new part present, the bandgap's share printed
+     - 0.43 nA without the new parts (supply, CI)
+   * - B4
+     - A bandgap at 40 uA during a refresh breaks the 20 uA active row, and the internal mode's held
+       error over temperature is about 1.8 mV against the specification's 1 mV.
+     - medium
+     - The bandgap draws at most 3.5 uA at tt, with its own active row in the internal mode; the
+       internal held error is its own row at 2 mV with 1 mV as its stretch, and the locked held-error row
+       is met in the external mode.
+     - none yet; the internal supply and held-error rows
+     - none
+   * - B5
+     - The internal benches had no CPU line, and need at least 165 CPU minutes.
+     - medium
+     - Each internal bench gets a CPU line, the internal mismatch draw is a make target with recorded
+       results, and each bench is timed before it joins CI.
+     - none yet; the CPU table that ``.ci/run`` prints
+     - none

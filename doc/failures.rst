@@ -154,6 +154,13 @@ Clock edges lost behind a long PULSE delay
    7 ns late), and it meets the bridge directly. A clock now costs about 30 time points. The wake at tt
    reads 2.2599 us against 2.2592 us, and READY moved by 0.2 ns.
 
+Clock as a digital source
+   Before the PWL clock, the clock was tried as an XSPICE d_source of events fed straight to the
+   sequencer, with no analog edge at all. The Icarus shim printed "time reversal" at the first clock
+   edges (11 ns and 4.011 us) in a scratch wake deck at tt: ngspice stepped back after the events had
+   reached Icarus, which cannot step back. The run was stopped, and the clock stays an analog source
+   on the bridge's threshold.
+
 Time reversal behind the Icarus bridge
    The cycle testbench at fast_hot stopped with "time reversal in Icarus Shim VPI" at the second wake,
    where EN rises 1 ns before a clock edge. The corners of the EN ramp fell on the clock's 50% point, and

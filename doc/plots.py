@@ -12,6 +12,7 @@ import numpy  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from javal import measure, post, transfer, trim  # noqa: E402
+from javal.wake import SETTLE_BAND  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -74,7 +75,7 @@ def wake(runs, out):
             raise PlotError(f"wake at {corner}: EN never rises")
         edge = measure.crossing(times, en, en.max() / 2, after=times[rises[-1]])
         final = measure.mean(times, vout, times[-1] - 1e-6, times[-1])
-        settle = measure.settle_time(times, vout, final, post.SETTLE_BAND, edge, times[-1])
+        settle = measure.settle_time(times, vout, final, SETTLE_BAND, edge, times[-1])
         shown = times >= edge - 1e-6
         since = (times[shown] - edge) * 1e6
         full.plot(since, vout[shown], color=COLOURS[corner], label=f"{corner}, {settle * 1e6:.2f} us")
@@ -84,7 +85,7 @@ def wake(runs, out):
     full.set_ylabel("VOUT (V)")
     full.set_title("Wake from EN, settling to 0.5 mV", fontsize=10)
     full.legend(fontsize=8, loc="lower right")
-    band.axhspan(-post.SETTLE_BAND * 1e3, post.SETTLE_BAND * 1e3, color="0.9")
+    band.axhspan(-SETTLE_BAND * 1e3, SETTLE_BAND * 1e3, color="0.9")
     band.set_ylim(-2, 2)
     band.set_ylabel("from settled (mV)")
     band.set_xlabel("time from EN (us)")

@@ -2,7 +2,8 @@
 
 Each run is one single-threaded ngspice (or Icarus) process in a folder of its own, from the .cmd file
 that signoff writes as it starts the run to the last file that the run leaves, so a run's time there
-is its CPU time while signoff runs no more jobs than there are cores.
+is its CPU time while signoff runs no more jobs than there are cores. On two cores the reruns of the
+planted faults overlap, and the table then overstates them.
 """
 
 import argparse

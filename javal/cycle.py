@@ -16,7 +16,7 @@ def schedule():
 
     VCM and VTGT are removed in each sleep and come back only for the second refresh. The clock runs in
     bursts while the sequencer acts: from reset through the first refresh and into sleep, around each wake
-    until READY, and through the second refresh into sleep. Each clock costs about 60 time points.
+    until READY, and through the second refresh into sleep.
     """
     first_wake = rig.clock_edge(28.75e-6 + SLEEP) + 1e-9
     second_wake = rig.clock_edge(first_wake + 32.75e-6 + SLEEP) - 1e-9

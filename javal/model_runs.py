@@ -159,7 +159,7 @@ def noise(folder, corner):
 def transistor_wake(folder, corner):
     """The wake testbench itself: EN to within 0.5 mV into 20 pF, output and bias from off."""
     times, columns = wake.run(folder, "20p")
-    return post.wake_settle(times, columns["VOUT"], columns["EN"], corner["dvdd"])
+    return wake.settle_time(times, columns["VOUT"], columns["EN"], corner["dvdd"])
 
 
 def main():

@@ -9,9 +9,6 @@ import numpy
 
 from . import measure
 
-SETTLE_BAND = 0.5e-3
-
-
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -24,39 +21,6 @@ def logic_high():
         return float(os.environ["SIGNOFF_DVDD"])
     except (KeyError, ValueError):
         raise measure.MeasureError("SIGNOFF_DVDD is not set") from None
-
-
-def wake_settle(times, vout, en_pin, high):
-    """Time from the EN edge until the output stays within 0.5 mV of its mean over the record's last 1 us."""
-    en = measure.crossing(times, en_pin, high / 2, after=40e-6)
-    final = measure.mean(times, vout, times[-1] - 1e-6, times[-1])
-    return measure.settle_time(times, vout, final, SETTLE_BAND, en, times[-1])
-
-
-AFTER_READY = 0.5e-6
-
-
-def wake(folder):
-    """Settling from the EN edge to within 0.5 mV of the settled output, and the 20 to 80% slope.
-
-    Also READY against that settling, and the largest departure from the settled output in the 0.5 us after READY.
-    """
-    times, columns = measure.read_table(folder / "wake.txt", ["VOUT", "EN", "READY"])
-    vout = columns["VOUT"]
-    en = measure.crossing(times, columns["EN"], logic_high() / 2, after=40e-6)
-    final = measure.mean(times, vout, times[-1] - 1e-6, times[-1])
-    settle = wake_settle(times, vout, columns["EN"], logic_high())
-    low = measure.crossing(times, vout, 0.2 * final, after=en)
-    high = measure.crossing(times, vout, 0.8 * final, after=low)
-    ready = measure.crossing(times, columns["READY"], logic_high() / 2, after=en)
-    after_ready = measure.worst_error(times, vout, final, ready, ready + AFTER_READY)
-    print(f"settle_us = {settle * 1e6:.4f}")
-    print(f"slope_v_per_us = {0.6 * final / (high - low) * 1e-6:.4f}")
-    print(f"ready_us = {(ready - en) * 1e6:.4f}")
-    # negative when the output leaves the band after READY
-    print(f"settled_before_ready_us = {(ready - en - settle) * 1e6:.4f}")
-    print(f"after_ready_mv = {abs(after_ready) * 1e3:.5f}")
-    print(f"settled_v = {final:.6f}")
 
 
 HARMONICS = 8  # the window's harmonics fitted, in multiples of the tone

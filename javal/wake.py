@@ -2,9 +2,11 @@
 
 import os
 
-from . import measure, post, rig, sim
+from . import measure, rig, sim
 
 VECTORS = ["VOUT", "EN", "READY"]
+SETTLE_BAND = 0.5e-3
+AFTER_READY = 0.5e-6
 WAKE = rig.clock_edge(50e-6) + 1e-9  # EN rises 1 ns after a clock edge
 SLEEP = 30e-6
 STOP = WAKE + 14e-6
@@ -31,10 +33,41 @@ def run(folder, cload):
     return measure.read_table(folder / "wake.txt", VECTORS)
 
 
+def settle_time(times, vout, en_pin, high):
+    """Time from the EN edge until the output stays within 0.5 mV of its mean over the record's last 1 us."""
+    en = measure.crossing(times, en_pin, high / 2, after=SLEEP)
+    final = measure.mean(times, vout, times[-1] - 1e-6, times[-1])
+    return measure.settle_time(times, vout, final, SETTLE_BAND, en, times[-1])
+
+
+def figures(times, columns, high):
+    """Settling from the EN edge to within 0.5 mV of the settled output, and the 20 to 80% slope.
+
+    Also READY against that settling, and the largest departure from the settled output in the 0.5 us after READY.
+    """
+    vout = columns["VOUT"]
+    en = measure.crossing(times, columns["EN"], high / 2, after=SLEEP)
+    final = measure.mean(times, vout, times[-1] - 1e-6, times[-1])
+    settle = settle_time(times, vout, columns["EN"], high)
+    low = measure.crossing(times, vout, 0.2 * final, after=en)
+    rise = measure.crossing(times, vout, 0.8 * final, after=low)
+    ready = measure.crossing(times, columns["READY"], high / 2, after=en)
+    after_ready = measure.worst_error(times, vout, final, ready, ready + AFTER_READY)
+    return {
+        "settle_us": settle * 1e6,
+        "slope_v_per_us": 0.6 * final / (rise - low) * 1e-6,
+        "ready_us": (ready - en) * 1e6,
+        "settled_before_ready_us": (ready - en - settle) * 1e6,  # negative when the output leaves the band after READY
+        "after_ready_mv": abs(after_ready) * 1e3,
+        "settled_v": final,
+    }
+
+
 def main():
     folder = sim.signoff_files()[0]
-    run(folder, os.environ.get("SIGNOFF_CLOAD", "20p"))
-    post.wake(folder)
+    times, columns = run(folder, os.environ.get("SIGNOFF_CLOAD", "20p"))
+    for name, value in figures(times, columns, sim.corner_parameters()["dvdd"]).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

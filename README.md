@@ -141,9 +141,11 @@ so what remains is the simulation's own error, which every held figure carries t
   zero. At fast_hot the pulled sleep reads 0.0140 mV/ms, above the floor.
 - t still moves with the step (−0.57 to +0.49 mV/ms between the runs), so its drift is partly the
   integration's. Cc passes about 1.2% of it to the output, within the floor above.
-- fs rises about 0.02 mV/ms at every corner and did not move with the step, the method or gmin, so it is
-  taken as the models' leakage. fb follows the floating cfb, which S_read and S_tgt really leak, and is
-  not bounded.
+- fs rises about 0.02 mV/ms at every corner and did not move with the step, the method or gmin. Its
+  cause is not settled: the droop figures are not yet read beside the models' leakage at DC (an
+  operating point with the held nodes pinned at their sleep levels), which stands in signoff/pending, so
+  this drift is not taken as leakage. fb follows the floating cfb, which S_read and S_tgt really leak,
+  and is not bounded.
 - The middle nodes ms, mb and mt move by at most 0.011 mV/ms at slow_cold and 0 C, and by at most
   0.006 mV/ms at tt (droop measure on the droop records of the CI run; the guards hold them by design,
   and at 70 C the outer devices' leakage moves them by up to 3.8 mV/ms at fast_hot).
