@@ -3,9 +3,9 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ      := build/seq
 RTL      := rtl/javal_seq.sv
 
-.PHONY: all cosim gates logic logic_gates cycle layout core layout_png flow plots records test corners cost clean
+.PHONY: all cosim gates logic logic_gates cycle layout netlists layout_png flow plots records test corners cost clean
 
-all: cosim gates layout core
+all: cosim gates layout netlists
 
 # SEQUENCER FOR D_COSIM
 cosim: $(SEQ)/javal_seq.vvp
@@ -38,30 +38,46 @@ logic_gates: $(SEQ)/javal_seq_gates.json tests/logic/tb_javal_seq.sv
 		|| (cat $(SEQ)/tb_javal_seq_gates.log; false)
 	vvp -n $(SEQ)/tb_javal_seq_gates.vvp
 
-# CORE LAYOUT
+# LAYOUT
+# Each block is drawn by its script in layout/ into its own folder. The three newer blocks are judged
+# as the GDS that Magic writes, with EXTBlock added over the rppd bodies (Magic leaves it out).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS  := javal_buffer javal_bias javal_drive
+CELLS   := javal_core $(BLOCKS)
 
-layout: build/layout/javal_core.mag
+layout: build/layout/javal_core/javal_core.mag $(BLOCKS:%=build/layout/%.gds)
 
-core: build/core/javal_core.spice
+netlists: $(CELLS:%=build/netlists/%.spice)
 
 # Magic's batch mode exits 0 after a Tcl error, so the log decides.
-build/layout/javal_core.mag: layout/javal_core.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
-	@if grep -i "error" build/layout/magic.log; then rm -f $@; false; fi
+define draw
+	rm -rf build/layout/$(1)
+	mkdir -p build/layout/$(1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl < /dev/null > build/layout/$(1)/magic.log 2>&1
+	@if grep -i "error" build/layout/$(1)/magic.log; then false; fi
+endef
 
-# The testbenches simulate the extraction as javal/extracted.py gives it (signoff's extracted key).
+build/layout/javal_core/javal_core.mag: layout/javal_core.tcl layout/draw.tcl
+	$(call draw,javal_core)
+
+$(BLOCKS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	$(call draw,$*)
+	klayout -zz -r layout/extblock.py -rd source=build/layout/$*/$*.gds -rd target=$@
+
+# The testbenches simulate each extraction as javal/extracted.py gives it (signoff's extracted key).
 # The raw extraction is taken with that key empty, and fails when the layout does not match.
-build/core/javal_core.spice: build/layout/javal_core.mag javal/extracted.py
-	signoff extract signoff/javal_core.toml javal_core -D core_netlist= --out build/core/signoff --to build/core/raw
-	python3 -m javal.extracted build/core/raw/javal_core.spice $@
+build/netlists/javal_core.spice: build/layout/javal_core/javal_core.mag
+build/netlists/javal_buffer.spice: build/layout/javal_buffer.gds
+build/netlists/javal_bias.spice: build/layout/javal_bias.gds
+build/netlists/javal_drive.spice: build/layout/javal_drive.gds
+build/netlists/%.spice: javal/extracted.py
+	signoff extract signoff/javal_core.toml $* -D $(subst javal_,,$*)_netlist= --out build/netlists/signoff_$* --to build/netlists/raw
+	python3 -m javal.extracted build/netlists/raw/$*.spice $@
 
-# doc/javal_core_layout.png is made here from the GDS that signoff's extraction writes
-layout_png: layout core
-	signoff extract signoff/javal_core.toml javal_core
-	klayout -zz -r layout/javal_core_png.py -rd gds=build/extracted/javal_core.gds -rd png=doc/javal_core_layout.png
+# doc/layout.png shows the four blocks, the core from the GDS that signoff's extraction writes
+layout_png: layout netlists
+	klayout -zz -r layout/layout_png.py -rd png=doc/layout.png \
+		-rd gds="build/netlists/raw/javal_core.gds $(BLOCKS:%=build/layout/%.gds)"
 
 # SEQUENCER THROUGH THE STOCK OPENROAD FLOW
 flow:
@@ -72,7 +88,7 @@ flow:
 PLOT_RUNS := wake_tt wake_slow_cold wake_fast_hot droop_tt droop_slow_cold droop_fast_hot \
 	transfer_tt transfer_slow_cold transfer_fast_hot stability_tt noise_tt
 
-plots: cosim layout core
+plots: cosim layout netlists
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	for run in $(PLOT_RUNS); do \
 		bench=$${run%%_*}; corner=$${run#*_}; \
@@ -82,7 +98,7 @@ plots: cosim layout core
 
 # DUTY-CYCLED RECORDS FROM THE MODEL
 # doc/records.rst is generated here from the model testbench at the three corners.
-records: cosim layout core
+records: cosim layout netlists
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim signoff/javal.toml model --corner $$corner -j 2 --out build/records/$$corner || exit 1; \
 	done
@@ -111,4 +127,4 @@ corners: all
 	python3 -m javal.corners
 
 clean:
-	rm -rf $(SEQ) build/layout build/core build/corners build/flow build/plots build/records
+	rm -rf $(SEQ) build/layout build/netlists build/corners build/flow build/plots build/records

@@ -20,18 +20,21 @@ mp2a gp vcp dp AVDD sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.
 mp2b ma vcp dn AVDD sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 * The mirror is narrow for a low gm, because its current noise reaches fb in sampling. Lengthening it
 * instead lowers its pole and cost 3 degrees of read-loop margin at 50 pF.
-mn3 ma ma AVSS AVSS sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-mn4 gn ma AVSS AVSS sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* Each side is two 0.5 um halves, drawn in common centroid.
+mn3 ma ma AVSS AVSS sg13_hv_nmos w=0.5u l=8u ng=1 m=2 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+mn4 gn ma AVSS AVSS sg13_hv_nmos w=0.5u l=8u ng=1 m=2 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
 * cascode gate, a long diode so the folding sources keep about 0.3 V
 mcb vcp vcp AVDD AVDD sg13_hv_pmos w=1u l=16u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 mcbs vcp nbl AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * CLASS-AB CONTROL
-* mpo/mrp1 and mno/mrn1 are 40:1 for 10 uA quiescent
+* mpo/mrp1 and mno/mrn1 are 40:1, and mabp and mabn are two units of their replicas' size, as drawn
+* in common centroid with them. A single 2 um device draws 2.4 uA less quiescent current at tt,
+* through its narrow-width effect, so the ratio is then not the drawn one.
 * the PMOS control device and its replica sit in their own wells, so body effect matches
-mabp gn vabp gp gp sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-mabn gp vabn gn AVSS sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+mabp gn vabp gp gp sg13_hv_pmos w=1u l=1u ng=1 m=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+mabn gp vabn gn AVSS sg13_hv_nmos w=1u l=1u ng=1 m=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 mrp1 kp kp AVDD AVDD sg13_hv_pmos w=5u l=0.5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 mrp2 vabp vabp kp kp sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 mrps vabp nbl AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
@@ -45,7 +48,8 @@ mno VOUT gn AVSS AVSS sg13_hv_nmos w=80u l=0.5u ng=8 as=30.4p ad=30.4p ps=160.76
 * At wake the class-AB pair moves charge from gp, parked at AVDD, onto gn, parked at AVSS. xcgn
 * (0.15 pF) evens the two gate charges, so both gates reach their quiescent levels together before
 * the loop runs. Without it gn arrives first and mno pulls the held VOUT down.
-xcgn gn AVSS cap_cmim w=10u l=10u
+* m counts the connected units of the drawn array; the rest are spares with both plates on AVSS
+xcgn gn AVSS cap_cmim w=3.5u l=3.5u m=8
 
 * COMPENSATION
 * rppd zero resistors for phase lead at 50 pF

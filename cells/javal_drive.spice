@@ -64,33 +64,6 @@ xsel2_shift AVDD AVSS sel2_t sel2_b rest dvdd_ok sel2_h sel2_hb javal_drive_shif
 xsel3_shift AVDD AVSS sel3_t sel3_b rest dvdd_ok sel3_h sel3_hb javal_drive_shifter
 xsel4_shift AVDD AVSS sel4_t sel4_b rest dvdd_ok sel4_h sel4_hb javal_drive_shifter
 
-* ESTIMATED WIRE LOADS (estimates until layout)
-cw_bias_on_h bias_on_h AVSS 20f
-cw_bias_on_hb bias_on_hb AVSS 20f
-cw_buf_on_h buf_on_h AVSS 20f
-cw_buf_on_hb buf_on_hb AVSS 20f
-cw_samp_h samp_h AVSS 20f
-cw_samp_hb samp_hb AVSS 20f
-cw_guard_h guard_h AVSS 20f
-cw_guard_hb guard_hb AVSS 20f
-cw_tgt_h tgt_h AVSS 20f
-cw_tgt_hb tgt_hb AVSS 20f
-cw_apply_h apply_h AVSS 20f
-cw_apply_hb apply_hb AVSS 20f
-cw_read_h read_h AVSS 20f
-cw_read_hb read_hb AVSS 20f
-cw_sel0_h sel0_h AVSS 20f
-cw_sel0_hb sel0_hb AVSS 20f
-cw_sel1_h sel1_h AVSS 20f
-cw_sel1_hb sel1_hb AVSS 20f
-cw_sel2_h sel2_h AVSS 20f
-cw_sel2_hb sel2_hb AVSS 20f
-cw_sel3_h sel3_h AVSS 20f
-cw_sel3_hb sel3_hb AVSS 20f
-cw_sel4_h sel4_h AVSS 20f
-cw_sel4_hb sel4_hb AVSS 20f
-cw_rest rest AVSS 10f
-cw_ready dvdd_ok AVSS 10f
 .ends javal_drive
 
 * set and clear are complementary 1.2 V levels, rest high forces the off state (out low), ready is its complement

@@ -27,26 +27,40 @@ Blocks
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 62 20
+   :widths: 16 54 16 14
 
    * - Block
      - Function
      - View
+     - Area (um2)
    * - javal_seq
      - phase sequencer on DVDD, clocked at 4 MHz and gated off when idle
      - SystemVerilog, 288 cells after the stock flow
+     - 3,487
    * - javal_drive
      - cross-coupled 1.2 V to 3.3 V level shifters and switch gate drivers, off while DVDD is absent
-     - schematic
+     - drawn in Magic, extracted
+     - 5,929
    * - javal_bias
      - subthreshold beta-multiplier with start-up, switched by bias_on
-     - schematic
+     - drawn in Magic, extracted
+     - 4,096
    * - javal_buffer
      - folded-cascode buffer with a translinear class-AB output, switched Miller compensation and the guard follower
-     - schematic
+     - drawn in Magic, extracted
+     - 30,580
    * - javal_core
      - CS and CF, hold switches, five-bit capacitive trim array, input pairs
      - drawn in Magic, extracted
+     - 43,134
+
+The areas are those of the drawn blocks (signoff's area_um2) and the sequencer's placed cells. They add
+up to 87,226 um2, which leaves about 33,000 um2 of the 0.12 mm2 planned for the macro to the spacing and
+wiring between the blocks. The blocks are drawn and checked one by one, and the macro's own layout is
+not drawn. The extraction of each block is capacitance only.
+
+.. image:: layout.png
+   :alt: the four drawn blocks side by side: core, buffer, bias and drive
 
 Pins
 ----
@@ -383,8 +397,8 @@ What was not simulated
 - The noise of the clocked circuit in transient. ngspice has no periodic noise analysis and its devices
   are silent in transient, so every noise figure is an estimate from .noise.
 - Mismatch beyond the ten-sample trim row at tt. The other rows are run without mismatch.
-- Wire resistance, and the layout of javal_bias, javal_drive, javal_buffer and the sequencer. Only the
-  core is drawn, and it is extracted for capacitance only.
+- Wire resistance, and the wiring between the blocks. Each block is drawn and extracted for
+  capacitance only, and the sequencer's routed layout is not simulated.
 - The sequencer's gate delays in the analog runs. The co-simulation runs the RTL in Icarus behind ideal
   bridges and the kit's buffers (on every pin but CLK); the gate netlist runs the same testbench without
   timing.

@@ -313,8 +313,8 @@ Droop on the extracted core was the integration's
 Layout fault built through the extraction
    ``make layout`` first also wrote the merged core netlist through ``signoff extract``, which refuses a
    layout that does not match its schematic. The planted layout fault's build then failed, which signoff
-   counts as no catch. The merged netlist is now its own target (``make core``), and the fault's build
-   remakes only the layout, so LVS is what refuses it.
+   counts as no catch. The merged netlists are now their own target (``make netlists``), and the fault's
+   build remakes only the layout, so LVS is what refuses it.
 
 Supply rejection read a ramp as ripple
    The PSRR measure took one Fourier bin over one ripple period with nothing removed, so a slope of the
@@ -323,3 +323,49 @@ Supply rejection read a ramp as ripple
    61% of a sine that is odd about the window's centre. The measure now fits the level, a ramp and the
    window's harmonics up to the eighth of the tone in one least-squares solve. On the same records it
    reads 62.3 dB at slow_cold.
+
+Layout of the buffer, bias and drive
+------------------------------------
+
+These were seen in the kit's KLayout DRC and in Magic's extraction, run through
+``signoff run`` on a configuration of the one block with ``--only drc,lvs,pex`` while it was drawn.
+
+Open far end of the rppd meander
+   LVS found the bias resistor with one terminal ("needs 2 nodes"). The kit's Magic snake generator
+   leaves out the poly between the far end's contact and the body, a 0.13 um gap. Painting the poly in
+   the parent cell was not enough, because SalBlock and pSD are derived per cell and the end then
+   failed Sal.e. The script paints it inside the generated cell, and the finger count is even so that
+   both ends sit on one side. The buffer's two 300 um resistors are ten straight segments joined by
+   Metal1 instead, because its first try with the snake generator failed the same way.
+
+EXTBlock notches between fingers
+   The EXTBlock that the Makefile adds around each resistor body left 0.12 um notches between the
+   fingers of a meander, against 0.31 um (EXTB.b). ``layout/extblock.py`` now grows the cover by 0.155 um
+   more and shrinks it back, as Magic's own rules do, which fills the notches.
+
+Capacitor sides clamped at 30 um
+   Magic's cap_cmim generator silently clamps a side to 30 um, and LVS read the sampling pair's 31 um
+   units as 3600 um2 against 3844. The units are drawn with ``wmax 31 lmax 31``. The deck allows a MIM
+   of up to 5625 um2.
+
+Gate via beside a drain line
+   With gate and drain drops on one side of a row, the gate's via of a device shorter than 0.64 um came
+   0.115 um from the passing drain line (84 M2.b errors in the buffer). Those devices take their gates
+   on tracks on the far side of their row, as the core's do, and facing rows have tracks of their own.
+
+TopMetal1 between xcgn units
+   The gn buses and the spare units' straps sat closer than TopMetal1's 1.64 um spacing to other units'
+   top plates (22 TM1.b errors). The rows of the xcgn array are 8.1 um apart and the buses 1.7 um out.
+
+Long PMOS far from its tap
+   The bias start-up's 40 um PMOS had p+ more than 20 um from its end tap (LU.a). Each has a tap strip
+   along its length, with 0.65 um of well around it (NW.e1).
+
+Thin PMOS read as pnpMPA
+   LVS found pnpMPA devices where the drive's thin-oxide PMOS are. Magic writes nBuLay over every well
+   that holds an n-tap, and on reading the GDS back it takes a well narrower than 2.28 um with p+ inside
+   for a pnpMPA. The thin wells were 1.8 um tall and are 2.7 um now.
+
+Metal2 stubs under minimum area
+   Terminals tied by Metal1 into a tap strip kept only the generator's Metal2 via stub, 0.06 um2
+   against 0.144 (M2.d). Each now has a 0.75 um Metal2 tail.

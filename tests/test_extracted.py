@@ -57,8 +57,21 @@ def test_unexpected_overlap_setting_fails():
         extracted.merge(NETLIST.replace("l=0.45u pre_layout=0", "l=0.45u pre_layout=1"))
 
 
-def test_no_capacitor_or_continuation_fails():
+def test_thin_transistors_take_the_full_overlap():
+    thin = "X7 t fb p3 AVSS sg13_lv_nmos ad=0.1p pd=1.3u as=0.1p ps=1.3u w=0.3u l=0.13u pre_layout=0"
+    devices = lines_of(extracted.merge(NETLIST.replace("Cw0 t AVSS 1e-15", thin)))
+    assert [line for line in devices if line.startswith("X7 ")][0].endswith("pre_layout=1")
+
+
+def test_a_block_without_capacitors_keeps_its_resistor():
+    resistor = "X8 rs AVSS AVSS rppd w=1u l=680u"
     without = "\n".join(line for line in NETLIST.split("\n") if "cap_cmim" not in line)
+    merged = extracted.merge(without.replace("Cw0 t AVSS 1e-15", resistor))
+    assert resistor in merged.split("\n")
+
+
+def test_no_transistor_or_continuation_fails():
+    without = "\n".join(line for line in NETLIST.split("\n") if "sg13_hv" not in line)
     with pytest.raises(extracted.NetlistError):
         extracted.merge(without)
     with pytest.raises(extracted.NetlistError):

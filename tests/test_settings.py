@@ -58,10 +58,16 @@ def test_command_benches_step_at_most_the_largest_step(signoff_run):
     assert largest_step(lines[0]) == pytest.approx(rig.LARGEST_STEP)
 
 
+BLOCKS = ["javal_core", "javal_buffer", "javal_bias", "javal_drive"]
+
+
 @pytest.mark.parametrize("config", ["javal.toml", "javal_core.toml"])
 def test_both_configurations_integrate_alike(config):
     settings = tomllib.loads((ROOT / "signoff" / config).read_text())
     assert "method=gear" in settings["spice"]["options"].split()
     cells = {cell["name"]: cell for cell in settings.get("cell", [])}
-    assert cells["javal_core"]["extracted"] == "$core_netlist"
-    assert settings["vars"]["core_netlist"] == "build/core/javal_core.spice"
+    assert set(settings["library"]["cells"]) == set(BLOCKS)
+    for block in BLOCKS:
+        key = block.removeprefix("javal_") + "_netlist"
+        assert cells[block]["extracted"] == f"${key}"
+        assert settings["vars"][key] == f"build/netlists/{block}.spice"
