@@ -239,10 +239,10 @@ Performance
 -----------
 
 Every row of the specification at the three corners, from ``.ci/run`` in a clean clone of commit
-a7ccbe4 (``signoff run signoff/javal.toml``). The core is its extraction, with its cap_cmim units merged
-per plate, and javal_bias, javal_drive and javal_buffer are schematics with estimated wire loads. Every
-transient runs gear integration with a largest step of 0.25 us, and the hold row at 0 C shows the charge
-that the simulation itself loses on the floating nodes: 0.003 to 0.009 mV/ms at the output, a floor
+bb15ea2 (``signoff run signoff/javal.toml``). All four analog blocks are their extractions, with the
+cap_cmim units merged per plate, and the kit's phase buffers in the deck testbenches are extracted from
+the kit's layout. Every transient runs gear integration with a largest step of 0.25 us, and the hold row at 0 C shows the charge
+that the simulation itself loses on the floating nodes: 0.0005 to 0.0064 mV/ms at the output, a floor
 under every droop figure. Where a row sweeps the load, the worst value
 over 0, 20 and 50 pF is given.
 
@@ -281,7 +281,7 @@ Model
 javal/model.py predicts what a transient cannot show: the spread of the held error from the noise that
 each refresh freezes, the error after long sleeps, and records of many refreshes. The model testbench
 (``python3 -m javal.model_runs``, the model row) takes every parameter from block runs at the same corner
-on the extracted core, and never from the wake that it is compared with.
+on the extracted blocks, and never from the wake that it is compared with.
 
 .. list-table::
    :header-rows: 1
@@ -351,30 +351,31 @@ the sampled noise at 3 sigma:
      - mV
      - Source
    * - Trim quantisation and held step after trim
-     - 0.003
-     - model, fast_hot
-   * - Sampled noise at 3 sigma (84.4 uV rms)
-     - 0.253
-     - model from .noise, fast_hot
+     - 0.083
+     - model, slow_cold
+   * - Sampled noise at 3 sigma (71.5 uV rms)
+     - 0.215
+     - model from .noise, slow_cold
    * - Droop over 1 ms at 70 C
-     - 0.003
-     - model, fast_hot (0.014 on the droop testbench)
+     - 0.002
+     - model, slow_cold (0.004 on the droop testbench)
    * - Wake residual 5 us after EN, from 0 V
      - 0.000
-     - model, fast_hot
+     - model, slow_cold
    * - Mismatch, worst of 10 samples with trim reapplied
-     - 0.093
+     - 0.076
      - trim testbench, tt, CI
    * - Sum
-     - 0.352
+     - 0.376
      - against 1.5 mV
 
-The worst single error of the model's 1000 cycles at fast_hot is −0.33 mV. The longest sleep whose
-budget stays within 1.5 mV is 143 ms at tt and over 400 ms at the other two corners, but those figures
+The worst single error of the model's 1000 cycles at slow_cold is −0.36 mV. The longest sleep whose
+budget stays within 1.5 mV is 147 ms at tt and over 390 ms at the other two corners, but those figures
 rest on a droop at the simulation's floor, so the refresh interval of the operating conditions stays
-the limit.
+the limit. The budget, the records and the mismatch row come from the CI run of bb15ea2.
 
-The transient of the whole macro with its sequencer (cycle row) reads 0.008, 0.019 and 0.007 mV at tt, slow_cold and fast_hot for the same case, with
+The transient of the whole macro with its sequencer (cycle row) reads 0.035, 0.025 and 0.034 mV at tt,
+slow_cold and fast_hot for the same case, with
 the sampled noise absent because ngspice's devices are silent in transient.
 
 .. include:: records.rst

@@ -7,7 +7,7 @@ review of the plan added four cases on the sequencer and the trim array. Unless 
 figure in the first two tables comes from the ``signoff run signoff/javal.toml`` that ``.ci/run`` made in
 a clean clone when the macro first landed, on the schematic (transistors with estimated wire loads and
 estimated cap_cmim bottom plates), and "(droop, fast_hot)" names the testbench and the corner. The later
-tables give figures from the extracted core.
+tables give figures from the extracted core, and X4, D3 and D4 from all four blocks drawn and extracted.
 
 First review
 ------------
@@ -387,9 +387,10 @@ Review of the landed macro: held charge and READY
 The landed macro (commit be77a0a) was reviewed from a clean-clone ``.ci/run``, its netlists and
 waveforms, and reruns with parts of the extracted netlist changed or at other loads (X1 to X6). X7 was
 found while X5 was settled. A review of the changed plan (drawn blocks, held charge, READY) found D1 to
-D5, of which D1, D2 and D5 bear on this work; D3 and D4 concern the buffer's layout and stay open until it
-is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/javal.toml`` in
-``.ci/run`` on the extracted core, with the other three blocks as schematics (CI, named in the README).
+D5, of which D1, D2 and D5 bear on this work; D3 and D4 concern the buffer's layout and were settled when
+the buffer, bias and drive were drawn (CI of bb15ea2). Unless a line says otherwise, figures come from
+``signoff run signoff/javal.toml`` in ``.ci/run`` on the extracted core, with the other three blocks as
+schematics (CI, named in the README).
 
 .. list-table::
    :header-rows: 1
@@ -445,11 +446,12 @@ is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/
        every cell its testbench holds has a layout, and the droop testbench holds javal_bias,
        javal_drive and javal_buffer, which are not drawn.
      - high
-     - The row stays in signoff/pending with that reason until the three blocks are drawn and listed
-       with their layouts in both configurations.
-     - signoff/pending
-     - the row reads at most 0.0134 mV/ms on the extracted core, met on the schematic
-       (signoff/javal_core.toml, CI)
+     - The three blocks are drawn and listed with their layouts in both configurations, so the row is
+       judged on layout and has left signoff/pending. The deck testbenches' kit buffers are simulated
+       from the kit's own layout in signoff/javal.toml, so its rows are judged on layout too.
+     - droop row of signoff/javal_core.toml
+     - 0.0041 to 0.0152 mV/ms at 70 C over the three corners, met on layout (signoff/javal_core.toml,
+       CI of bb15ea2)
    * - X5
      - The extracted MOS run with pre_layout = 0, which shortens the modelled gate overlap on the
        assumption that the extraction adds the gate-to-diffusion capacitance.
@@ -502,18 +504,26 @@ is drawn. Unless a line says otherwise, figures come from ``signoff run signoff/
        wake kick, tuned on the schematic with xcgn, may rise from 27 mV toward the 50 mV row once the
        buffer is drawn.
      - medium
-     - Open until the buffer is drawn: gp and gn routed alike, xcgn drawn with spare units and retuned
-       from an extracted wake at every corner. Note that the core's extraction now runs pre_layout = 1
-       (X5), which the buffer's will too.
-     - none yet; the wake_kick row on the drawn buffer will cover it
-     - wake kick 3.9, 6.3 and 27.5 mV with the buffer still a schematic (cycle, CI)
+     - The buffer's extraction runs pre_layout = 1 (X5), so no overlap is taken off. gp and gn are routed
+       alike, on the same layers with mirrored track orders, and carry 116 and 132 fF of wiring. xcgn is
+       twelve 3.5 um units, of which a number set at the top of layout/javal_buffer.tcl (and the
+       schematic's m) are wired to gn and the rest lie on AVSS as spares. It was retuned from the
+       extracted wake at the three corners. Eight units gave the lowest worst case, as on the schematic.
+     - wake_kick row on the drawn buffer (cycle, CI); six, eight and ten units at the three corners
+       (cycle, runs outside CI)
+     - kick at tt, slow_cold and fast_hot with 6, 8 and 10 units: 17.7, 12.1 and 36.1 mV; 14.9, 21.7
+       and 28.4 mV; 25.9, 35.8 and 23.2 mV. The schematic buffer gave 3.9, 6.3 and 27.5 mV (CI of
+       f02b0a0), and 5.2 and 5.9 mV at tt and slow_cold once written with the drawn class-AB units, so
+       the rise there is the extraction's (cycle, runs outside CI)
    * - D4
      - The buffer's area budget assumed 8.5 pF of cap_cmim where the netlist holds 13.3 pF, about
        20,600 um2 of plates at the core's density.
      - low
      - The buffer's budget is 35,000 um2 and the macro's 0.12 mm2 (architecture, Area).
-     - none yet; signoff's javal_buffer.area_um2 once the buffer is drawn
-     - none
+     - signoff's area_um2 of each drawn block (signoff/javal_core.toml, CI)
+     - javal_buffer 30,580 um2 (budget 35,000), javal_bias 4,096 (5,000), javal_drive 5,929 (8,000),
+       javal_core 43,134; with the sequencer's 3,487 they add up to 87,226 um2, which leaves about
+       33,000 um2 of the 0.12 mm2 to the spacing and wiring between blocks
    * - D5
      - The plan still gave the old sleep order (S_read before the enables).
      - low

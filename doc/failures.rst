@@ -369,3 +369,18 @@ Thin PMOS read as pnpMPA
 Metal2 stubs under minimum area
    Terminals tied by Metal1 into a tap strip kept only the generator's Metal2 via stub, 0.06 um2
    against 0.144 (M2.d). Each now has a 0.75 um Metal2 tail.
+
+Quiescent current of the drawn class-AB pair
+   With the buffer extracted the macro drew 18.5 uA awake at tt against 16.2 uA with the buffer a
+   schematic. The class-AB control pair mabp and mabn is drawn as two 1 um halves, in common centroid
+   with its 1 um replicas, where the schematic had one 2 um device, and the narrow-width effect of the
+   halves sets 2.4 uA more quiescent current in the output stage. The schematic written with the halves
+   draws 18.52 uA, and with the bias or the drive on its schematic the macro still draws 18.54 uA (supply
+   testbench, tt, outside CI). The halves keep the loop's ratio a ratio of drawn units, so they stay, and
+   the schematic now holds them. The row has 1.5 uA left.
+
+Model wake at fast_hot
+   With the buffer drawn the model's wake lies 13.6% over the transistor wake at fast_hot, against 4.8%
+   before and a 15% row. The transistor wake fell from 1.68 to 1.52 us, 1.44 us on the schematic with the
+   class-AB halves, while the model's slew and settle terms moved by less than 0.03 us. The cause is not
+   traced and the margin stands in signoff/pending.

@@ -17,7 +17,7 @@ from javal.wake import SETTLE_BAND  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 LOADS = {"0": "0 pF", "20p": "20 pF", "50p": "50 pF"}
-BLOCKS = "extracted core, other blocks schematic"
+BLOCKS = "all blocks extracted"
 SOURCE = {"whole": False, "caption": None}
 
 

@@ -73,7 +73,7 @@ def source(name):
         return "stock OpenROAD flow"
     if name == "model_wake":
         return "model against transistors"
-    return "transistors, extracted core"
+    return "transistors, extracted blocks"
 
 
 def spec_table(run):

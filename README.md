@@ -28,53 +28,53 @@ guards have closed takes the same order.
 
 ## Results
 
-The core (storage pair, switches, trim array and input pairs) is drawn in Magic and every testbench
-simulates its extraction, with javal_bias, javal_drive and javal_buffer as schematics. signoff reports
-such a mix as "met on the schematic". The extraction is simulated as `javal/extracted.py` gives it
-(below), with gear integration and a largest time step of 0.25 us in every transient. The figures
-below come from `.ci/run` in a clean clone of commit a7ccbe4; the worst value over the loads is given
-where a row sweeps them. Every row of the specification is met at every corner. Of the project's own
+All four analog blocks (core, buffer, bias and drive) are drawn in Magic, and every testbench simulates
+their extractions as `javal/extracted.py` gives them (below), with gear integration and a largest time
+step of 0.25 us in every transient. The kit's phase buffers in the deck testbenches are simulated from
+the kit's own layout, extracted, so signoff judges every row on layout. The figures below come from
+`.ci/run` in a clean clone of commit bb15ea2; the worst value over the loads is given where a row sweeps
+them. Every row of the specification is met at every corner. Of the project's own
 rows, the sampled noise misses at fast_hot and stands in signoff/pending, beside two hazards of the
-sampling Miller pair. doc/datasheet.rst gives the same table with the limits' wording, the model beside
+sampling Miller pair and the model's small margin at fast_hot. doc/datasheet.rst gives the same table with the limits' wording, the model beside
 the transistors, the error budget and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| cycle error, 1 ms asleep, 5 us after wake | 1.5 mV | 0.0076 mV | 0.0189 mV | 0.0071 mV | cycle |
-| held error after trim | 1 mV | 0.0135 mV | 0.0167 mV | 0.0021 mV | trim |
-| held error after trim, 10 mismatch samples at tt | 1 mV | 0.0926 mV |  |  | trim |
-| wake from EN into 20 pF, to 0.5 mV | 5 us | 2.26 us | 3.07 us | 1.68 us | wake |
-| wake from EN unloaded and into 50 pF (own row) | 5 us | 3.76 us | 3.76 us | 3.77 us | wake |
-| unloaded output in the 0.5 us after READY (own row) | 0.5 mV | 0.0011 mV | 0.0049 mV | 0.0015 mV | wake |
-| last departure over 0.5 mV to READY, 20 pF (own row) | ≥ 0 us | 2.49 us | 1.68 us | 3.07 us | wake |
-| the same, unloaded and into 50 pF (own row) | ≥ 0 us | 0.99 us | 0.99 us | 0.98 us | wake |
-| model wake against transistors | 15% | 3.9% | 7.9% | 4.8% | model |
-| wake kick, VOUT from its held value until READY | 50 mV | 3.9 mV | 6.3 mV | 27.5 mV | cycle |
-| bias start | 5 us | 0.22 us | 0.25 us | 0.20 us | startup |
+| cycle error, 1 ms asleep, 5 us after wake | 1.5 mV | 0.0348 mV | 0.0245 mV | 0.0341 mV | cycle |
+| held error after trim | 1 mV | 0.0344 mV | 0.0097 mV | 0.0262 mV | trim |
+| held error after trim, 10 mismatch samples at tt | 1 mV | 0.0755 mV |  |  | trim |
+| wake from EN into 20 pF, to 0.5 mV | 5 us | 2.15 us | 3.04 us | 1.52 us | wake |
+| wake from EN unloaded and into 50 pF (own row) | 5 us | 3.78 us | 3.79 us | 3.78 us | wake |
+| unloaded output in the 0.5 us after READY (own row) | 0.5 mV | 0.0013 mV | 0.0034 mV | 0.0015 mV | wake |
+| last departure over 0.5 mV to READY, 20 pF (own row) | ≥ 0 us | 2.60 us | 1.71 us | 3.23 us | wake |
+| the same, unloaded and into 50 pF (own row) | ≥ 0 us | 0.97 us | 0.96 us | 0.97 us | wake |
+| model wake against transistors | 15% | 3.6% | 3.8% | 13.6% | model |
+| wake kick, VOUT from its held value until READY | 50 mV | 14.9 mV | 21.7 mV | 28.4 mV | cycle |
+| bias start | 5 us | 0.42 us | 0.48 us | 0.38 us | startup |
 | shifted controls not off with DVDD absent | 0 | 0 | 0 | 0 | startup |
-| droop at 70 C | 0.5 mV/ms | 0.0076 mV/ms | 0.0040 mV/ms | 0.0140 mV/ms | droop |
-| hold drift at 0 C, the simulation's own (own row) | 0.01 mV/ms | 0.0090 mV/ms | 0.0039 mV/ms | 0.0030 mV/ms | droop |
-| phase margin, 0 to 50 pF, both loops | 55 deg | 66.8 deg | 67.1 deg | 65.9 deg | stability |
-| guard follower phase margin, guard closed and open | 55 deg | 88.7 deg | 89.5 deg | 88.3 deg | stability |
-| PSRR at 1 kHz | 50 dB | 63.5 dB | 62.3 dB | 61.0 dB | psrr |
-| active current, both rails | 20 uA | 16.2 uA |  |  | supply |
-| sleep current from AVDD at 70 C | 100 nA | 0.43 nA |  |  | supply |
+| droop at 70 C | 0.5 mV/ms | 0.0070 mV/ms | 0.0041 mV/ms | 0.0152 mV/ms | droop |
+| hold drift at 0 C, the simulation's own (own row) | 0.01 mV/ms | 0.0064 mV/ms | 0.0039 mV/ms | 0.0005 mV/ms | droop |
+| phase margin, 0 to 50 pF, both loops | 55 deg | 68.0 deg | 68.9 deg | 66.2 deg | stability |
+| guard follower phase margin, guard closed and open | 55 deg | 88.5 deg | 89.3 deg | 88.0 deg | stability |
+| PSRR at 1 kHz | 50 dB | 62.9 dB | 61.7 dB | 60.8 dB | psrr |
+| active current, both rails | 20 uA | 18.5 uA |  |  | supply |
+| sleep current from AVDD at 70 C | 100 nA | 0.51 nA |  |  | supply |
 | sampled noise frozen by a refresh, from .noise (own row, missed) | 80 uV rms | 76.7 uV rms | 71.5 uV rms | 84.5 uV rms | noise |
 | 0.1 to 10 Hz noise, refreshed every 1.02 ms (stretch, from .noise) | 20 uV rms | 10.2 uV rms | 9.5 uV rms | 11.3 uV rms | noise |
-| trim step, code 0 to 31 | 0.2375 to 0.2625 mV | 0.2483 mV | 0.2485 mV | 0.2480 mV | transfer |
+| trim step, code 0 to 31 | 0.2375 to 0.2625 mV | 0.2482 mV | 0.2484 mV | 0.2479 mV | transfer |
 | code 0 from code 16 | -16.5 to -15.5 steps | -15.89 steps | -15.89 steps | -15.87 steps | transfer |
 | code 31 from code 16 | 14.5 to 15.5 steps | 15.11 steps | 15.11 steps | 15.13 steps | transfer |
 | codes out of order | 0 | 0 | 0 | 0 | transfer |
-| residual of a trim against VTGT ± 3 mV | 0.2 mV | 0.0627 mV | 0.0787 mV | 0.0624 mV | offset |
+| residual of a trim against VTGT ± 3 mV | 0.2 mV | 0.0426 mV | 0.0680 mV | 0.0535 mV | offset |
 | sequencer testbench failures | 0 | 0 |  |  | logic |
 | unknown outputs after reset | 0 | 0 |  |  | logic |
 | setup slack, slow and fast Liberty, 5% derate | 0 ns | 148.58 ns |  |  | flow |
 | hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.118 ns |  |  | flow |
 | routing and DRC violations | 0 | 0 |  |  | flow |
 
-At the typical corner the macro draws 16.2 uA awake and 0.43 nA from AVDD asleep at 70 C. It wakes to
-within 0.5 mV in 2.26 us into 20 pF, and its held error after trim is 0.0135 mV. Unloaded, the wake
-ends with the kick of the guards at 3.76 us, and READY follows a microsecond later.
+At the typical corner the macro draws 18.5 uA awake and 0.51 nA from AVDD asleep at 70 C. It wakes to
+within 0.5 mV in 2.15 us into 20 pF, and its held error after trim is 0.0344 mV. Unloaded, the wake
+ends with the kick of the guards at 3.78 us, and READY follows a microsecond later.
 
 The noise that a refresh freezes is 2.5 to 2.9 times the kT/C of 28.8 uV rms that 5 pF allows. The
 sampling Miller pair was enlarged from 2.35 pF to 5.8 pF a side to narrow the sampling loop, which
@@ -93,14 +93,18 @@ that the datasheet allows, 1 ms of sleep plus a refresh (1.0215 ms). Without the
 37.2, 36.4 and 39.2 uV rms, dominated by the flicker noise of the thick-oxide input pair. Both are
 estimates from .noise, because ngspice's devices are silent in transient.
 
-The model (javal/model.py) takes every parameter from block runs on the extracted core at the same
+The model (javal/model.py) takes every parameter from block runs on the extracted blocks at the same
 corner, in the model testbench, and is compared there with the transistor wake from EN:
 
 | Corner | Model wake | Transistor wake | Difference |
 |---|---|---|---|
-| tt | 2.17 us | 2.26 us | 3.9% |
-| slow_cold | 2.82 us | 3.07 us | 7.9% |
-| fast_hot | 1.76 us | 1.68 us | 4.8% |
+| tt | 2.23 us | 2.15 us | 3.6% |
+| slow_cold | 2.92 us | 3.04 us | 3.8% |
+| fast_hot | 1.73 us | 1.52 us | 13.6% |
+
+At fast_hot the model's margin to its 15% row is small. The transistor wake there became 0.16 us shorter
+when the buffer was drawn, and the model's terms did not follow (Schematic against drawn blocks, below).
+The cause is not traced, and the row stands in signoff/pending.
 
 The sequencer went through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, flow/run_flow.sh). It
 holds 288 cells in 3487.3 um2 with its clock gate kept as one sg13g2_lgcp_1. Setup slack is 148.58 ns at
@@ -116,7 +120,7 @@ Magic extracts the trim array as 47 separate 2 um cap_cmim units on t, and each 
 55 mOhm resistor in series with its plate. On that netlist ngspice does not keep the charge of a
 floating node: in a hold at slow_cold and 0 C, where nothing leaks measurably, t ramped 6.9 mV/ms and the
 output 0.079 mV/ms, and the ramp moved with the integration method and the largest step but not with
-abstol, chgtol or reltol. `make core` therefore writes the netlist that the testbenches simulate
+abstol, chgtol or reltol. `make netlists` therefore writes the netlists that the testbenches simulate
 (`javal/extracted.py`, given to signoff through the `extracted` key): the parallel units merged per plate
 into one instance with m, every MOS with pre_layout = 1 because the kit's Magic rules add no
 gate-to-diffusion capacitance, and the guard dummy's junctions computed from its drawn diffusion. Every
@@ -127,7 +131,7 @@ The hold row at 0 C (hold_drift) checks the result: at 0 C the leakage is too sm
 so what remains is the simulation's own error, which every held figure carries too. At slow_cold and
 0 C, in the 1.1 ms sleeps with VOUT floating and pulled to AVSS (droop testbench, extracted core):
 
-| Drift, floating / pulled | Before: 47 units, 1 us largest step | Now (CI) |
+| Drift, floating / pulled | Before: 47 units, 1 us largest step | CI of 59780ce |
 |---|---|---|
 | output (droop measure) | −0.079 / −0.062 mV/ms | +0.0017 / +0.0039 mV/ms |
 | t | +6.94 / +5.52 mV/ms | +0.25 / +0.22 mV/ms |
@@ -135,10 +139,11 @@ so what remains is the simulation's own error, which every held figure carries t
 | fb | +2.38 / +1.98 mV/ms | +0.61 / +0.66 mV/ms |
 | ms, mb, mt | −0.001, +0.004, +0.003 / −0.008, +0.005, +0.004 mV/ms | −0.009, −0.007, 0.000 / −0.003, −0.011, 0.000 mV/ms |
 
-- The output's drift at 0 C is 0.002 to 0.009 mV/ms at the three corners, and it moved by a few
-  thousandths of a mV/ms between largest steps of 0.1, 0.25, 0.3 and 1 us. That is the floor under every
-  droop figure, so the droop at tt and slow_cold (0.0076 and 0.0040 mV/ms at 70 C) cannot be told from
-  zero. At fast_hot the pulled sleep reads 0.0140 mV/ms, above the floor.
+- The output's drift at 0 C was 0.002 to 0.009 mV/ms at the three corners (CI of 59780ce), and it moved
+  by a few thousandths of a mV/ms between largest steps of 0.1, 0.25, 0.3 and 1 us. With all blocks
+  drawn it reads 0.0005 to 0.0064 mV/ms (CI of bb15ea2). That is the floor under every droop figure, so
+  the droop at tt and slow_cold (0.0070 and 0.0041 mV/ms at 70 C) cannot be told from zero. At fast_hot
+  the pulled sleep reads 0.0152 mV/ms, above the floor.
 - t still moves with the step (−0.57 to +0.49 mV/ms between the runs), so its drift is partly the
   integration's. Cc passes about 1.2% of it to the output, within the floor above.
 - fs rises about 0.02 mV/ms at every corner and did not move with the step, the method or gmin. Its
@@ -175,36 +180,52 @@ The error at code 16 moves by up to 9 uV: the switches' full gate overlap adds a
 step, and VG's channel line, moved away from samp_h (17.45 to 0.08 fF), changes the kick that the
 middle nodes take at the hold edge. The trim takes both out.
 
-### Schematic against extracted core
+### Schematic against drawn blocks
 
-Each row at its worst corner on the extracted core (CI of 59780ce), beside the same testbench on the
-schematic core (`signoff sim signoff/javal.toml BENCH --corner CORNER --schematic`, run once outside CI
-at the same settings). The schematic core has no wiring and no bottom-plate capacitance at all, because
-its estimated loads were removed when the layout replaced them.
+Each figure at the three corners with javal_buffer, javal_bias and javal_drive as schematics and the
+core extracted (CI of f02b0a0), beside the same testbenches with all four blocks extracted (CI of
+bb15ea2). Where a row moved by more than a tenth of its margin, the cause was found by running the
+testbench again with one block back on its schematic (build/check configurations with that block's
+layout key emptied, `signoff sim ... --corner CORNER`, outside CI).
 
-| Figure | Corner | Schematic | Extracted |
+| Figure | Corner | Schematic blocks | Drawn blocks |
 |---|---|---|---|
-| held error after trim | slow_cold | 0.0449 mV | 0.0167 mV |
-| droop at 70 C | fast_hot | 0.0264 mV/ms | 0.0140 mV/ms |
-| hold drift at 0 C | slow_cold, fast_hot | 0.0043, 0.0066 mV/ms | 0.0039, 0.0030 mV/ms |
-| wake into 20 pF | slow_cold | 3.07 us | 3.07 us |
-| phase margin at 50 pF | fast_hot | 66.2 deg | 65.9 deg |
-| PSRR at 1 kHz | fast_hot | 61.3 dB | 61.0 dB |
+| wake kick | tt | 3.9 mV | 14.9 mV |
+| | slow_cold | 6.3 mV | 21.7 mV |
+| | fast_hot | 27.5 mV | 28.4 mV |
+| wake into 20 pF | tt | 2.26 us | 2.15 us |
+| | slow_cold | 3.07 us | 3.04 us |
+| | fast_hot | 1.68 us | 1.52 us |
+| phase margin, worst load | tt | 66.8 deg | 68.0 deg |
+| | slow_cold | 67.1 deg | 68.9 deg |
+| | fast_hot | 65.9 deg | 66.2 deg |
+| PSRR at 1 kHz | tt | 63.5 dB | 62.9 dB |
+| | slow_cold | 62.2 dB | 61.7 dB |
+| | fast_hot | 61.0 dB | 60.8 dB |
+| active current, both rails | tt | 16.2 uA | 18.5 uA |
+| model wake against transistors | fast_hot | 4.8% | 13.6% |
+| hold drift at 0 C | tt | 0.0090 mV/ms | 0.0064 mV/ms |
 
-- The error at code 16 is +0.0176 mV at tt and +0.0329 mV at slow_cold on the schematic against
-  −0.0135 and +0.0096 mV on the extraction. Most of the shift is in fb's hold step, which the
-  extraction lowers by about 20 uV (the trim testbench's code-16 deck with more nodes saved, outside
-  CI). The control lines' net coupling onto fb against fs accounts for about 0.001 mV (below). The trim
-  takes the whole shift out, so the held errors after trim differ by less than 0.03 mV.
-- The hold drift at 0 C and the droop at tt and slow_cold sit at the simulation's floor of a few
-  thousandths of a mV/ms on both netlists, so their differences carry no meaning. At fast_hot and 70 C
-  both read above it, 0.026 mV/ms on the schematic and 0.014 mV/ms on the extraction. The schematic
-  estimates larger junctions than the drawn devices have (design review X6), but the difference was not
-  traced further.
-- Wake, phase margin and PSRR move by less than a tenth of their margins. Before the held charge was
-  conserved, PSRR at slow_cold read 11 dB lower on the extraction. That was the integration's ramp on t
-  read as ripple, and both netlists now read 62.2 to 62.5 dB there.
-
+- The active current rose by 2.4 uA, all of it in the buffer's output stage. The class-AB control pair
+  mabp and mabn is drawn as two 1 um halves, in common centroid with its 1 um replicas, where the
+  schematic had one 2 um device. Through the narrow-width effect that sets 2.4 uA more quiescent
+  current. The schematic written with the drawn halves draws 18.52 uA, and with javal_bias or
+  javal_drive back on their schematics the macro still draws 18.54 uA (supply, tt). The schematic now
+  holds the drawn halves, so both views agree.
+- The same halves make the wake into 20 pF faster (1.44 us at fast_hot on the schematic with the
+  halves) and raise the phase margin at 50 pF (72.0 deg at slow_cold), and the extraction's wiring takes
+  part of both back. The model's wake terms moved by less than 0.03 us, apart from the split between
+  its bias and hold-off terms, so its error against the transistors rose to 13.6% at fast_hot, inside
+  the 15% row. On the schematic with the halves it is 19.1%. The cause is not traced, and the row stands
+  in signoff/pending as an open risk.
+- The wake kick rose at tt and slow_cold through the buffer's extraction: the schematic with the drawn
+  halves reads 5.2 and 5.9 mV there. gp and gn carry 116 and 132 fF of wiring. xcgn was retuned over
+  six, eight and ten units at the three corners, and eight units, its schematic value, still give the
+  lowest worst case (design review D3). The worst kick over the corners moved from 27.5 to 28.4 mV.
+- The hold drift at 0 C is the simulation's own floor, and it moves by thousandths of a mV/ms with any
+  change of the netlist, as it did with the largest step (Held charge in simulation, above).
+- Every other row moved by less than a tenth of its margin. The bias start doubled (0.22 to 0.42 us at
+  tt) with the wiring on nb and pb, and stays far inside its 5 us row.
 ## Planted faults
 
 Each is a patch in tests/faults/ that signoff applies to a copy of the project, as a [[fault]] entry, and
@@ -212,23 +233,41 @@ each must fail its check.
 
 | Patch | Slip | Check that fails |
 |---|---|---|
-| drive_trim_bits_swapped | trim bits 3 and 4 drive each other's plate switches | trim_monotonic (javal.toml) |
-| buffer_miller_caps_quarter | the read loop's Miller capacitors drawn at half their side, a quarter of their value | phase_margin (javal.toml); the model prints the higher crossover and lower margin |
+| drive_trim_bits_swapped | the output stems of trim bits 3 and 4 crossed, in the drive's layout and schematic alike | trim_monotonic (javal.toml) |
+| buffer_miller_caps_quarter | the read loop's Miller capacitors drawn at half their side, a quarter of their value, in the buffer's layout and schematic alike | phase_margin (javal.toml) |
 | seq_read_closes_with_tgt | S_read closes on the clock that opens S_tgt | logic_bench (javal.toml) |
 | layout_guard_on_vout | S_b's guard source drawn on the VOUT track | lvs (javal_core.toml) |
 
+The buffer and drive faults patch the layout script and the schematic together, so that the block still
+passes LVS and the testbenches simulate the faulty extraction. Their build remakes the netlists
+(`make netlists`).
+
 ## Layout
 
-`layout/javal_core.tcl` draws the core from the kit's device generators, and `make layout` runs it in
-Magic, and `make core` writes the netlist that the testbenches simulate from its extraction.
-signoff/javal_core.toml checks it: the kit's KLayout DRC finds no error, and netgen matches it to
-cells/javal_core.spice, both as Magic extracts it and as `javal/extracted.py` gives it. Its droop row
-is simulated on the extraction and reads 0.0040 to 0.0140 mV/ms, but signoff holds it as "met on the
-schematic", because the droop testbench also holds javal_bias, javal_drive and javal_buffer, which are
-not drawn yet (signoff help spec). The row stays open in signoff/pending for that reason until they
-are. The core measures 246 um by 175 um (javal_core.area_um2 = 43134).
+Each block is drawn by a short Magic script from the kit's device generators: layout/javal_core.tcl,
+javal_buffer.tcl, javal_bias.tcl and javal_drive.tcl. They share the shapes, vias, labels and the band
+placement of layout/draw.tcl, where each device terminal drops on Metal2 to its net's Metal3 track
+beside its row. `make layout` runs them in Magic, and adds EXTBlock over the rppd bodies of the GDS
+that Magic writes for the buffer and the bias (`layout/extblock.py`), because Magic leaves it out.
+`make netlists` writes the netlists that the testbenches simulate from signoff's extraction of each
+block (`javal/extracted.py`). signoff/javal_core.toml checks all four: the kit's KLayout DRC finds no
+error, and netgen matches each to its schematic, both as Magic extracts it and as `javal/extracted.py`
+gives it. Its droop row is judged on layout, 0.0041 to 0.0152 mV/ms at 70 C (CI of bb15ea2).
 
-![core layout](doc/javal_core_layout.png)
+![the four blocks](doc/layout.png)
+
+| Block | Size | Area (area_um2) | Budget | Wiring (wiring_fF) |
+|---|---|---|---|---|
+| javal_core | 246 um × 175 um | 43,134 um2 | 43,134 um2 (drawn first) | 1136 fF |
+| javal_buffer | 160 um × 191 um | 30,580 um2 | 35,000 um2 | 1184 fF |
+| javal_bias | 108 um × 38 um | 4,096 um2 | 5,000 um2 | 276 fF |
+| javal_drive | 194 um × 31 um | 5,929 um2 | 8,000 um2 | 726 fF |
+
+With the sequencer's 3,487 um2 from the stock flow the blocks add up to 87,226 um2, which leaves about
+33,000 um2 of the 0.12 mm2 planned for the macro to the spacing and wiring between them. That wiring is
+not drawn, and no testbench carries it.
+
+The core:
 
 - CS and CF are four 1.25 pF units each, interleaved as CS CF CF CS over CF CS CS CF around the small CS
   unit, inside a ring of dummy units on AVSS. fs runs on TopMetal1 and fb on TopMetal2, and both leave the
@@ -238,26 +277,45 @@ are. The core measures 246 um by 175 um (javal_core.area_um2 = 43134).
 - The trim row is a dummy, 16, 8, 4, 2, 1 and the 16-unit offset plate, a dummy, then Cc.
 - The input pair and the guard device with its dummy are split into halves in common centroid, each
   pair in its own substrate ring.
-- Every port is labelled on Metal4 along the bottom edge, and fs, fb, cfb, t, ms, mb and mt are labelled
-  in the top cell so that the testbenches probe them on the extraction.
+- fs carries 67 fF to AVSS and fb 46 fF, and the two couple by 9.5 fF. The control lines' largest net
+  coupling onto fb against fs is 0.0013 fF (samp_h), about 0.001 mV of held output, against the plan's
+  budget of 1 fF.
+- The trim step on the extraction is 0.248 mV. The step from code 15 to 16 reads 0.19 mV, so the ends
+  land at −15.9 and +15.1 steps from code 16, inside their rows (transfer testbench at tt, CI of
+  bb15ea2, `step_15_16_mv`).
 
-Extraction adds 1136 fF of wiring capacitance in all (javal_core.wiring_fF). fs carries 67 fF to AVSS
-and fb 46 fF, and the two couple by 9.5 fF. The control lines couple as below (fF, read from the netlist that
-`signoff extract signoff/javal_core.toml javal_core` writes); a line not listed is under Magic's threshold
-on both nodes. At about 0.65 mV a femtofarad, the largest net coupling moves the held output by about
-0.001 mV, against the plan's budget of 1 fF. The error at code 16 moves from +0.0176 mV on the schematic
-to −0.0135 mV on the extraction at tt (trim testbench, schematic run outside CI, extraction in CI).
+Every port of each block is labelled on metal in its top cell, at the edge where the macro joins it, and
+so are the inner nets that the testbenches probe (fs, fb, cfb, t, ms, mb and mt in the core, gp and gn in
+the buffer).
 
-| Line | to fs | to fb | fb − fs |
-|---|---|---|---|
-| samp_h | 0.0138 | 0.0126 | −0.0013 |
-| samp_hb | 0.0120 | 0.0118 | −0.0002 |
-| guard_hb | 0.0062 | 0.0062 | 0.0000 |
-| guard_h, tgt_h/hb, read_h/hb, apply_h/hb, sel0 to sel4 | 0 | 0 | 0 |
+The buffer faces the core with its bottom edge and the load with its top edge:
 
-The trim step on the extraction is 0.248 mV. The step from code 15 to 16 reads 0.19 mV against 0.25 mV
-elsewhere, so the ends land at −15.9 and +15.1 steps from code 16, inside their rows (transfer
-testbench at tt, the CI run above, `step_15_16_mv`).
+- The guard follower, the tails and the cascode bias sit in the row nearest the core, the tail units
+  around the guard tail. The folding sources mp1a and mp1b are interleaved ABBA ABBA, and the mirror
+  mn3 and mn4 are 0.5 um halves, ABBA.
+- The sampling pair xcxp and xcxn are two 2 by 1 blocks of 31 um units mirrored about the block's axis,
+  on one Metal5 sheet for xq. The read-loop Miller capacitors xcmp and xcmn are mirrored beside the two
+  zero resistors, which are identical meanders of ten straight 30 um rppd segments joined in Metal1.
+- The class-AB control pair mabp and mabn are 1 um halves in common centroid with their replicas mrp2
+  and mrn2, in their own wells as the schematic asks.
+- At the load edge mpo's ten 20 um fingers and mno's eight 10 um fingers hold their replicas mrp1 and
+  mrn1 in the middle, all facing one way at 0.5 um length. VOUT leaves at the top.
+- gp and gn are routed alike, each channel line between two static lines and the tracks in mirrored
+  order, and carry 116 and 132 fF. xcgn is an array of twelve 3.5 um units, eight on gn and four spares
+  with both plates on AVSS, which LVS drops as shorted dummies. The count is one number in the script
+  and the schematic's m (design review D3).
+
+The bias is one row of nine 4 um units, mnb's eight around mna at the centre with a shorted dummy at
+each end, beside the start-up and disable devices; above it mpa and mpb are mirrored in one well, and
+the 680 um resistor is a 48-finger meander from the kit's snake generator, extracted as one rppd of
+680.08 um. The generator leaves the far end's poly out, so the script paints it in the generated cell
+(doc/failures.rst).
+
+The drive is one shifter cell, drawn once and placed twelve times in a row in the order of the core's
+control lines, which leave on Metal4 at the top edge. The thin-oxide input stages on DVDD form their own
+row below, clear of the thick-oxide marker, and the DVDD detector sits at the row's end. Each control
+output carries 4.8 to 6.2 fF of wiring, against the 20 fF that the schematic estimated, and the
+estimates are gone from cells/javal_drive.spice.
 
 ## Integration
 
@@ -277,8 +335,8 @@ make cycle    # whole macro with its sequencer at the typical corner: programmed
 make test     # what CI runs: unit tests, then signoff run on signoff/javal.toml and signoff/javal_core.toml
 ```
 
-`make` alone builds the sequencer for d_cosim, its gate netlist, the core layout (`make layout`) and
-the core's netlist for the testbenches (`make core`).
+`make` alone builds the sequencer for d_cosim, its gate netlist, the four blocks' layouts (`make layout`)
+and their netlists for the testbenches (`make netlists`).
 `make test` ends by printing `signoff/pending`. Other targets run outside CI:
 
 | Target | What it does |
@@ -287,24 +345,21 @@ the core's netlist for the testbenches (`make core`).
 | `make records` | the model testbench at the three corners, then 1000 duty cycles a corner into doc/records.rst |
 | `make plots` | the testbenches behind the datasheet's plots, then doc/plots.py |
 | `make corners` | crossed corners and the VREF range into doc/corners.rst |
-| `make layout_png` | doc/javal_core_layout.png from the GDS that signoff's extraction writes |
+| `make layout_png` | doc/layout.png, the four blocks side by side, from their GDS |
 | `make logic_gates` | the sequencer testbench on the synthesised gate netlist |
 | `make cost` | CPU minutes by testbench and planted fault of the last `signoff run` on both configurations |
 
 The datasheet's tables (doc/results.rst, doc/model_results.rst), its records (doc/records.rst) and
-its plots were made from the records of the CI run named in each, by `python3 doc/results.py`,
-`python3 -m javal.records` and `python3 doc/plots.py --signoff` on that run's build/signoff/javal: the
-tables and plots from the CI run of a7ccbe4, the records from that of 59780ce. The model's parameters
-come from block runs that did not change between the two.
+its plots were made from the records of the CI run of bb15ea2, by `python3 doc/results.py`,
+`python3 -m javal.records` and `python3 doc/plots.py --signoff` on that run's build/signoff/javal.
 
 `make cost` prints the CPU minutes of each testbench and planted fault from the run folders of the last
 `signoff run` on both configurations, and `.ci/run` ends with the same table, its wall time and its CPU
 time. See "CI time" below.
 
-`signoff run --release` was not run on commit 59780ce. It would end SIGNOFF FAIL on both configurations:
-on signoff/javal.toml on the sampled-noise row, and on signoff/javal_core.toml on the droop row that
-awaits the other three blocks' layouts, because a release accepts no open item. It was last run on the
-clean clone of 455bc83, with the same two results.
+`signoff run --release` was not run on commit bb15ea2. signoff/javal.toml would end SIGNOFF FAIL on
+the sampled-noise row, because a release accepts no open item. signoff/javal_core.toml ends SIGNOFF PASS
+in CI, and its release bars were not run.
 
 ## CI time
 
@@ -318,34 +373,43 @@ spread of the measure on a loaded machine. On 2 cores the reruns of the planted 
 table gave them 9.4 and 7.8 minutes for about 4.6 and 4.2 of CPU. The flow's OpenROAD steps run on two
 threads, so its CPU time may be up to twice what the table gives.
 
-| Testbench or planted fault | Runs | 06043a0 | a7ccbe4 |
-|---|---|---|---|
-| wake | 9 | 38.7 | 10.0 |
-| cycle | 3 | 24.1 | 11.2 |
-| model | 3 | 22.0 | 12.9 |
-| droop | 6 | 11.5 | 9.8 |
-| supply | 2 | 11.3 | 4.2 |
-| trim | 13 | 9.4 | 10.2 |
-| droop (javal_core) | 3 | 5.1 | 5.3 |
-| stability | 9 | 5.0 | 4.3 |
-| buffer_miller_caps_quarter (stability) | 9 | 4.6 | 4.6 |
-| transfer | 3 | 4.4 | 5.4 |
-| startup | 3 | 4.4 | 4.5 |
-| drive_trim_bits_swapped (transfer) | 3 | 4.3 | 4.2 |
-| psrr | 3 | 3.3 | 2.6 |
-| noise | 3 | 3.3 | 2.6 |
-| offset | 3 | 2.5 | 3.1 |
-| flow | 1 | 2.2 | 2.0 |
-| layout_guard_on_vout, logic, seq_read_closes_with_tgt | 3 | 0.1 | 0.1 |
-| all, from the run folders | 79 | 156.0 | 97.0 |
-| `.ci/run`, CPU minutes | | 156.3 | 97.2 |
-| `.ci/run` on 8 cores, wall | | 1512 s | 957 s |
-| `.ci/run` on 2 cores (`taskset -c 0,1`), wall | | | 2832 s |
-| `.ci/run` on 2 cores, CPU minutes | | | 91.8 |
+| Testbench or planted fault | Runs | 06043a0 | a7ccbe4 | bb15ea2 |
+|---|---|---|---|---|
+| wake | 9 | 38.7 | 10.0 | 14.8 |
+| cycle | 3 | 24.1 | 11.2 | 16.1 |
+| model | 3 | 22.0 | 12.9 | 23.4 |
+| droop | 6 | 11.5 | 9.8 | 18.0 |
+| supply | 2 | 11.3 | 4.2 | 6.3 |
+| trim | 13 | 9.4 | 10.2 | 13.5 |
+| droop (javal_core) | 3 | 5.1 | 5.3 | 8.1 |
+| stability | 9 | 5.0 | 4.3 | 9.3 |
+| buffer_miller_caps_quarter (stability) | 9 | 4.6 | 4.6 | 9.1 |
+| transfer | 3 | 4.4 | 5.4 | 7.2 |
+| startup | 3 | 4.4 | 4.5 | 8.9 |
+| drive_trim_bits_swapped (transfer) | 3 | 4.3 | 4.2 | 6.9 |
+| psrr | 3 | 3.3 | 2.6 | 4.7 |
+| noise | 3 | 3.3 | 2.6 | 7.5 |
+| offset | 3 | 2.5 | 3.1 | 3.9 |
+| flow | 1 | 2.2 | 2.0 | 2.7 |
+| layout_guard_on_vout, logic, seq_read_closes_with_tgt | 3 | 0.1 | 0.1 | 0.1 |
+| all, from the run folders | 79 | 156.0 | 97.0 | 160.4 |
+| `.ci/run`, CPU minutes | | 156.3 | 97.2 | 160.5 |
+| `.ci/run` on 8 cores, wall | | 1512 s | 957 s | 1626 s |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), wall | | | 2832 s | not run |
+| `.ci/run` on 2 cores, CPU minutes | | | 91.8 | not run |
 
 CPU minutes of clean clones on this machine (AMD EPYC, 8 cores); the run on 2 cores is a clean clone of
-920b5a4, which differs from a7ccbe4 only in tests and failure notes. Every row, corner, mismatch sample
-and planted fault still runs, and no limit or gate changed. Three changes made the difference:
+920b5a4, which differs from a7ccbe4 only in tests and failure notes.
+
+With all four blocks extracted (bb15ea2) CI takes 160.5 CPU minutes and 27 minutes on 8 cores, within
+both its 200 CPU minutes and the 30 minutes aimed at. The same testbenches and runs cost 65% more than
+with three blocks as schematics. The extractions add a coupling capacitor between nearby nets (about
+1,060 in the drive and 530 in the buffer), and the deck testbenches now also simulate the kit's phase
+buffers from their extracted layout. How the cost splits between the two was not measured. The run on 2 cores was not repeated for bb15ea2;
+at the 2-core run's ratio of wall to CPU time it would take about 80 minutes of the 120.
+
+From 06043a0 to a7ccbe4 every row, corner, mismatch sample and planted fault still ran, and no limit or
+gate changed. Three changes made the difference:
 
 - **The clock.** A 4 MHz clock in the kit's cells cost about 60 accepted and 20 rejected time points a
   clock, more than half of every wake, cycle and model run, and a wake run took 4.5 minutes. The clock
@@ -399,8 +463,8 @@ at 0 C).
 | rtl/ | the sequencer javal_seq.sv |
 | benches/ | ngspice testbenches named after their figure's prefix, and the shared testbench circuits |
 | javal/ | the production trim procedure, the model and its block runs, the duty-cycled records, the cycle, wake, supply, trim, transfer and offset command benches, the measurements, the crossed-corner runs, and the CPU table of a run |
-| layout/ | the core's Magic script and the script that renders its picture |
+| layout/ | one Magic script a drawn block, the drawing procs they share, the EXTBlock step and the script that renders the blocks' picture |
 | flow/ | the ORFS configuration and script for the sequencer, and its synthesis to the kit's cells for the co-simulation |
-| signoff/ | javal.toml (the whole macro), javal_core.toml (the drawn core), the locked limits, and the pending list |
+| signoff/ | javal.toml (the whole macro), javal_core.toml (the drawn blocks and the droop on the drawn core), the locked limits, and the pending list |
 | tests/ | pytest tests of the procedure, model and measurements, the sequencer's Icarus testbench, test cases, and the four planted faults |
 | doc/ | datasheet with its tables, records and plots and the scripts that make them, design review, design failures, crossed corners |
