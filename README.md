@@ -373,40 +373,43 @@ spread of the measure on a loaded machine. On 2 cores the reruns of the planted 
 table gave them 9.4 and 7.8 minutes for about 4.6 and 4.2 of CPU. The flow's OpenROAD steps run on two
 threads, so its CPU time may be up to twice what the table gives.
 
-| Testbench or planted fault | Runs | 06043a0 | a7ccbe4 | bb15ea2 |
+| Testbench or planted fault | Runs | 06043a0 | a7ccbe4 | ed79b95 |
 |---|---|---|---|---|
-| wake | 9 | 38.7 | 10.0 | 14.8 |
-| cycle | 3 | 24.1 | 11.2 | 16.1 |
-| model | 3 | 22.0 | 12.9 | 23.4 |
-| droop | 6 | 11.5 | 9.8 | 18.0 |
-| supply | 2 | 11.3 | 4.2 | 6.3 |
-| trim | 13 | 9.4 | 10.2 | 13.5 |
-| droop (javal_core) | 3 | 5.1 | 5.3 | 8.1 |
-| stability | 9 | 5.0 | 4.3 | 9.3 |
-| buffer_miller_caps_quarter (stability) | 9 | 4.6 | 4.6 | 9.1 |
-| transfer | 3 | 4.4 | 5.4 | 7.2 |
-| startup | 3 | 4.4 | 4.5 | 8.9 |
-| drive_trim_bits_swapped (transfer) | 3 | 4.3 | 4.2 | 6.9 |
-| psrr | 3 | 3.3 | 2.6 | 4.7 |
-| noise | 3 | 3.3 | 2.6 | 7.5 |
-| offset | 3 | 2.5 | 3.1 | 3.9 |
-| flow | 1 | 2.2 | 2.0 | 2.7 |
+| wake | 9 | 38.7 | 10.0 | 12.0 |
+| cycle | 3 | 24.1 | 11.2 | 9.6 |
+| model | 3 | 22.0 | 12.9 | 18.9 |
+| droop | 6 | 11.5 | 9.8 | 11.8 |
+| supply | 2 | 11.3 | 4.2 | 5.6 |
+| trim | 13 | 9.4 | 10.2 | 9.2 |
+| droop (javal_core) | 3 | 5.1 | 5.3 | 6.2 |
+| stability | 9 | 5.0 | 4.3 | 6.5 |
+| buffer_miller_caps_quarter (stability) | 9 | 4.6 | 4.6 | 6.9 |
+| transfer | 3 | 4.4 | 5.4 | 4.7 |
+| startup | 3 | 4.4 | 4.5 | 5.1 |
+| drive_trim_bits_swapped (transfer) | 3 | 4.3 | 4.2 | 4.9 |
+| psrr | 3 | 3.3 | 2.6 | 3.6 |
+| noise | 3 | 3.3 | 2.6 | 6.0 |
+| offset | 3 | 2.5 | 3.1 | 2.4 |
+| flow | 1 | 2.2 | 2.0 | 2.4 |
 | layout_guard_on_vout, logic, seq_read_closes_with_tgt | 3 | 0.1 | 0.1 | 0.1 |
-| all, from the run folders | 79 | 156.0 | 97.0 | 160.4 |
-| `.ci/run`, CPU minutes | | 156.3 | 97.2 | 160.5 |
-| `.ci/run` on 8 cores, wall | | 1512 s | 957 s | 1626 s |
+| all, from the run folders | 79 | 156.0 | 97.0 | 115.9 |
+| `.ci/run`, CPU minutes | | 156.3 | 97.2 | 117.3 |
+| `.ci/run` on 8 cores, wall | | 1512 s | 957 s | 1251 s |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), wall | | | 2832 s | not run |
 | `.ci/run` on 2 cores, CPU minutes | | | 91.8 | not run |
 
 CPU minutes of clean clones on this machine (AMD EPYC, 8 cores); the run on 2 cores is a clean clone of
 920b5a4, which differs from a7ccbe4 only in tests and failure notes.
 
-With all four blocks extracted (bb15ea2) CI takes 160.5 CPU minutes and 27 minutes on 8 cores, within
-both its 200 CPU minutes and the 30 minutes aimed at. The same testbenches and runs cost 65% more than
-with three blocks as schematics. The extractions add a coupling capacitor between nearby nets (about
-1,060 in the drive and 530 in the buffer), and the deck testbenches now also simulate the kit's phase
-buffers from their extracted layout. How the cost splits between the two was not measured. The run on 2 cores was not repeated for bb15ea2;
-at the 2-core run's ratio of wall to CPU time it would take about 80 minutes of the 120.
+With all four blocks extracted CI took 117.3 CPU minutes and 1251 s on 8 cores in a clean clone of
+ed79b95, the table's last column. A clean clone of bb15ea2, the same design with the same figures to the
+last digit, took 160.5 CPU minutes and 1626 s forty minutes earlier, so the measure moves by that much
+between runs on this machine. Both lie within the 200 CPU minutes, and within the 30 minutes aimed at on
+8 cores. The same testbenches and runs cost 21 to 65% more than with three blocks as schematics. The
+extractions add a coupling capacitor between nearby nets (about 1,060 in the drive and 530 in the
+buffer), and the deck testbenches now also simulate the kit's phase buffers from their extracted layout.
+How the cost splits between the two was not measured. The run on 2 cores was not repeated. At the 2-core
+run's ratio of wall to CPU time it would take 60 to 82 minutes of the 120.
 
 From 06043a0 to a7ccbe4 every row, corner, mismatch sample and planted fault still ran, and no limit or
 gate changed. Three changes made the difference:
