@@ -54,7 +54,8 @@ Blocks
      - drawn in Magic, extracted
      - 43,134
 
-The areas are those of the drawn blocks (signoff's area_um2) and the sequencer's placed cells. They add
+The areas are those of the drawn blocks (signoff's area_um2 in the CI run of bb15ea2) and the
+sequencer's placed cells after the stock flow. They add
 up to 87,226 um2, which leaves about 33,000 um2 of the 0.12 mm2 planned for the macro to the spacing and
 wiring between the blocks. The blocks are drawn and checked one by one, and the macro's own layout is
 not drawn. The extraction of each block is capacitance only.

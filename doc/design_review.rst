@@ -509,8 +509,8 @@ schematics (CI, named in the README).
        twelve 3.5 um units, of which a number set at the top of layout/javal_buffer.tcl (and the
        schematic's m) are wired to gn and the rest lie on AVSS as spares. It was retuned from the
        extracted wake at the three corners. Eight units gave the lowest worst case, as on the schematic.
-     - wake_kick row on the drawn buffer (cycle, CI); six, eight and ten units at the three corners
-       (cycle, runs outside CI)
+     - wake_kick row on the extracted buffer (cycle, CI of bb15ea2); six, eight and ten units at the
+       three corners (cycle on the extracted blocks, runs outside CI)
      - kick at tt, slow_cold and fast_hot with 6, 8 and 10 units: 17.7, 12.1 and 36.1 mV; 14.9, 21.7
        and 28.4 mV; 25.9, 35.8 and 23.2 mV. The schematic buffer gave 3.9, 6.3 and 27.5 mV (CI of
        f02b0a0), and 5.2 and 5.9 mV at tt and slow_cold once written with the drawn class-AB units, so
@@ -520,7 +520,7 @@ schematics (CI, named in the README).
        20,600 um2 of plates at the core's density.
      - low
      - The buffer's budget is 35,000 um2 and the macro's 0.12 mm2 (architecture, Area).
-     - signoff's area_um2 of each drawn block (signoff/javal_core.toml, CI)
+     - signoff's area_um2 of each drawn block (signoff/javal_core.toml, CI of bb15ea2)
      - javal_buffer 30,580 um2 (budget 35,000), javal_bias 4,096 (5,000), javal_drive 5,929 (8,000),
        javal_core 43,134; with the sequencer's 3,487 they add up to 87,226 um2, which leaves about
        33,000 um2 of the 0.12 mm2 to the spacing and wiring between blocks

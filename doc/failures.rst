@@ -384,3 +384,9 @@ Model wake at fast_hot
    before and a 15% row. The transistor wake fell from 1.68 to 1.52 us, 1.44 us on the schematic with the
    class-AB halves, while the model's slew and settle terms moved by less than 0.03 us. The cause is not
    traced and the margin stands in signoff/pending.
+
+Metal3 notch between close via pads
+   Two 0.4 um via pads on one 0.3 um Metal3 track less than 0.62 um apart left a notch between them
+   (M3.b) in the drive, whose thin devices sit 0.63 um apart. The shared ``tracks`` step now fills the
+   track to the pads' width between such pads. Of the other blocks only the bias has such a pair, and
+   its extraction moved by 3 aF on nb.

@@ -92,8 +92,15 @@ proc drop {band net x y} {
 proc tracks {} {
     global track span
     foreach key [array names span] {
+        set y $track($key)
         set xs [lsort -real $span($key)]
-        hwire metal3 $track($key) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
+        hwire metal3 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
+        # two via pads closer than 0.62 um would leave a notch (M3.b)
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.62} {
+                hwire metal3 $y [expr {$a - 0.2}] [expr {$b + 0.2}] 0.4
+            }
+        }
     }
 }
 
@@ -106,7 +113,7 @@ proc reach {band net x} {
 # origin. With orient down the gate contact is below the channel and the terminals are wired
 # upwards, with up the reverse.
 array set ytap {}
-proc mos {band name type w l cx cy orient left gate right {tapside 1} {bulk AVDD}} {
+proc mos {band name type w l cx cy orient left gate right {tapside 1} {bulk AVDD} {gate_band ""}} {
     global ytap
     if {$type eq "n"} {
         set width [expr {$l + 0.68}]
@@ -146,7 +153,10 @@ proc mos {band name type w l cx cy orient left gate right {tapside 1} {bulk AVDD
     }
     drop $band $left $xl $cy
     drop $band $right $xr $cy
-    drop $band $gate $cx $yg
+    if {$gate_band eq ""} {
+        set gate_band $band
+    }
+    drop $gate_band $gate $cx $yg
 
     if {$type eq "p"} {
         # own well with its tap beside the device, on AVDD unless told otherwise
@@ -184,10 +194,20 @@ proc footprint {type w l} {
     return [list [expr {$l + 1.92}] 2.0]
 }
 
-# Places devices leftwards from x (direction -1) or rightwards (1) and returns the far edge
+# Places devices leftwards from x (direction -1) or rightwards (1) and returns the far edge. A device
+# is {name type w l left gate right ?bulk? ?gate_band?}, where a PMOS well is tapped to bulk (AVDD by
+# default) and the gate drops to the track of gate_band (the row's own by default); {gap d} leaves
+# d um more.
 proc place_row {band y orient x direction devices} {
     foreach device $devices {
-        lassign $device name type w l left gate right
+        if {[lindex $device 0] eq "gap"} {
+            set x [expr {$x + $direction * [lindex $device 1]}]
+            continue
+        }
+        lassign $device name type w l left gate right bulk gate_band
+        if {$bulk eq ""} {
+            set bulk AVDD
+        }
         lassign [footprint $type $w $l] width well
         set cx [expr {$x + $direction * $width / 2.0}]
         if {$direction < 0} {
@@ -195,7 +215,7 @@ proc place_row {band y orient x direction devices} {
         } else {
             set tapside 1
         }
-        mos $band $name $type $w $l $cx $y $orient $left $gate $right $tapside
+        mos $band $name $type $w $l $cx $y $orient $left $gate $right $tapside $bulk $gate_band
         set x [expr {$x + $direction * ($width + $well + 1.5)}]
     }
     return $x
@@ -209,4 +229,25 @@ proc ring {x1 y1 x2 y2} {
         rect metal1 $a $b $c $d
         rect hvptapc [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
     }
+}
+
+# BLOCKS
+# A script runs from the project's root and draws its block in build/layout/CELL.
+proc open_block {cell} {
+    set out [file normalize build/layout/$cell]
+    file mkdir $out
+    cd $out
+}
+
+proc save_block {cell} {
+    select top cell
+    writeall force
+    gds write $cell.gds
+    quit -noprompt
+}
+
+# port number of a net, from the schematic's port order
+proc port_index {net} {
+    global port_order
+    return [expr {[lsearch -exact $port_order $net] + 1}]
 }

@@ -1,7 +1,5 @@
 source layout/draw.tcl
-set out [file normalize build/layout/javal_bias]
-file mkdir $out
-cd $out
+open_block javal_bias
 load javal_bias
 snap internal
 
@@ -18,10 +16,6 @@ foreach net $chan_nets {
 set left 7.5
 
 set port_order {AVDD AVSS on_h on_hb nb pb}
-proc port_index {net} {
-    global port_order
-    return [expr {[lsearch -exact $port_order $net] + 1}]
-}
 
 # Band N: beta-multiplier units, then the NMOS start-up and disable devices
 levels N 1.5 0.8 {on_h on_hb}
@@ -165,7 +159,4 @@ tracks
 tag rs metal3 [expr {$left + 1.0}] $track(N:rs)
 tag st metal4 $chan(st) 0.6
 
-select top cell
-writeall force
-gds write javal_bias.gds
-quit -noprompt
+save_block javal_bias

@@ -1,7 +1,5 @@
 source layout/draw.tcl
-set out [file normalize build/layout/javal_buffer]
-file mkdir $out
-cd $out
+open_block javal_buffer
 load javal_buffer
 snap internal
 
@@ -19,10 +17,6 @@ set cap_bottom 33.0
 set upper_bottom 101.5
 
 set port_order {AVDD AVSS on_h on_hb samp_h samp_hb nb pb tail dp dn gtail gdrain VG VOUT}
-proc port_index {net} {
-    global port_order
-    return [expr {[lsearch -exact $port_order $net] + 1}]
-}
 
 # Metal4 channel on the left edge; gp and gn each run between two static lines
 set chan_nets {samp_h samp_hb on_h on_hb nb pb nbl pbl vcp VG AVSS gp AVDD gn AVSS}
@@ -35,38 +29,6 @@ foreach net $chan_nets {
 proc chan {net} {
     global chan_nets chan_x
     return [lindex $chan_x [lsearch -exact $chan_nets $net]]
-}
-
-# ROWS
-# Devices are {name type w l left gate right ?bulk? ?gate_band?}; {gap d} leaves d um more.
-# Returns the right edge.
-proc row {band y orient x devices} {
-    global track span
-    foreach device $devices {
-        if {[lindex $device 0] eq "gap"} {
-            set x [expr {$x + [lindex $device 1]}]
-            continue
-        }
-        lassign $device name type w l left gate right bulk gate_band
-        lassign [footprint $type $w $l] width well
-        set cx [expr {$x + $width / 2.0}]
-        set gate_net $gate
-        if {$gate_band ne ""} {
-            # a placeholder net on the row's tracks, moved to the gate band afterwards
-            set gate_net gate
-            set track($band:gate) $track($gate_band:$gate)
-        }
-        if {$bulk eq ""} {
-            set bulk AVDD
-        }
-        mos $band $name $type $w $l $cx $y $orient $left $gate_net $right 1 $bulk
-        if {$gate_band ne ""} {
-            lappend span($gate_band:$gate) [lindex $span($band:gate) end]
-            unset span($band:gate) track($band:gate)
-        }
-        set x [expr {$x + $width + $well + 1.5}]
-    }
-    return $x
 }
 
 proc fingers {name count device} {
@@ -111,7 +73,7 @@ set devices {
     {mcbs n 2 4 vcp nbl AVSS}
     {mcb p 1 16 vcp vcp AVDD}
 }
-set a1_right [row A1 $row_a1 down $row_left $devices]
+set a1_right [place_row A1 $row_a1 down $row_left 1 $devices]
 avss_strip $ytap(A1) $a1_right
 
 # folding sources ABBA ABBA, mirror halves ABBA
@@ -126,7 +88,7 @@ set devices [list \
     {mn4_1 n 0.5 8 gn ma AVSS} \
     {mn4_2 n 0.5 8 gn ma AVSS} \
     {mn3_2 n 0.5 8 ma ma AVSS}]
-set a2_right [row A2 $row_a2 up $row_left $devices]
+set a2_right [place_row A2 $row_a2 up $row_left 1 $devices]
 avss_strip $ytap(A2) $a2_right
 
 
@@ -174,7 +136,7 @@ set devices {
     {msxn n 2 0.45 xn samp_h gn {} B2g}
     {mrxn n 0.5 0.45 xn samp_hb AVSS {} B2g}
 }
-set b2_right [row B2 $row_b2 down $row_left $devices]
+set b2_right [place_row B2 $row_b2 down $row_left 1 $devices]
 avss_strip $ytap(B2) $b2_right
 
 # replica fingers in the middle of their output devices, all facing one way
@@ -183,7 +145,7 @@ set devices [concat \
     [lrange [fingers mpo 10 {p 20 0.5 AVDD gp VOUT {} B1g}] 5 end] \
     [fingers mno 4 {n 10 0.5 AVSS gn VOUT {} B1g}] {{mrn1 n 2 0.5 AVSS kn kn {} B1g}} \
     [lrange [fingers mno 8 {n 10 0.5 AVSS gn VOUT {} B1g}] 4 end]]
-set b1_right [row B1 $row_b1 up $row_left $devices]
+set b1_right [place_row B1 $row_b1 up $row_left 1 $devices]
 avss_strip $ytap(B1) $b1_right
 
 # VOUT, kp and kn link the row tracks; the replica gates link over the row
@@ -403,7 +365,4 @@ tracks
 tag gp metal4 [chan gp] [expr {$row_a2 + 6.0}]
 tag gn metal4 [chan gn] [expr {$row_a2 + 6.0}]
 
-select top cell
-writeall force
-gds write javal_buffer.gds
-quit -noprompt
+save_block javal_buffer

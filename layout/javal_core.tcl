@@ -1,7 +1,5 @@
 source layout/draw.tcl
-set out [file normalize build/layout/javal_core]
-file mkdir $out
-cd $out
+open_block javal_core
 load javal_core
 snap internal
 
@@ -26,10 +24,6 @@ foreach net $chan_nets {
 set port_order {AVDD AVSS VCM VTGT VOUT VG samp_h samp_hb guard_h guard_hb tgt_h tgt_hb
     read_h read_hb apply_h apply_hb sel0_h sel0_hb sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb
     sel4_h sel4_hb tail dp dn gtail gdrain}
-proc port_index {net} {
-    global port_order
-    return [expr {[lsearch -exact $port_order $net] + 1}]
-}
 
 # MAIN ARRAY
 # CS CF CF CS over CF CS CS CF, columns 6 um apart with 10 um at the axis, rows 10 um apart
@@ -427,6 +421,4 @@ tag mb metal6 234.5 50.0
 tag t metal6 $t_x [expr {$track(B:t) - 1.5}]
 tag mt metal6 [expr {$mt_x + 3.0}] $track(B:mt)
 
-select top cell
-writeall force
-quit -noprompt
+save_block javal_core

@@ -1,7 +1,5 @@
 source layout/draw.tcl
-set out [file normalize build/layout/javal_drive]
-file mkdir $out
-cd $out
+open_block javal_drive
 
 
 # DEVICES
@@ -103,21 +101,6 @@ proc strip {type x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
 }
 
-# Tracks as in draw.tcl, filled to the pads' width where two pads would leave a notch
-proc channels {} {
-    global track span
-    foreach key [array names span] {
-        set y $track($key)
-        set xs [lsort -real $span($key)]
-        hwire metal3 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
-        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-            if {$b - $a < 0.62} {
-                hwire metal3 $y [expr {$a - 0.2}] [expr {$b + 0.2}] 0.4
-            }
-        }
-    }
-}
-
 # Metal4 line from y1 to y2 that meets the listed band tracks
 proc jumper {x y1 y2 stops} {
     global track
@@ -194,7 +177,7 @@ foreach net {rest ready} {
     reach SB $net 0.2
     reach SB $net [expr {$cell_width - 0.2}]
 }
-channels
+tracks
 array unset span
 array unset track
 array unset rail
@@ -213,10 +196,6 @@ set right [expr {$detector + 18.3}]
 set port_order {AVDD AVSS DVDD bias_on buf_on samp guard tgt trim_apply read trim0 trim1 trim2 trim3 trim4
     bias_on_h bias_on_hb buf_on_h buf_on_hb samp_h samp_hb guard_h guard_hb tgt_h tgt_hb
     apply_h apply_hb read_h read_hb sel0_h sel0_hb sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb}
-proc port_index {net} {
-    global port_order
-    return [expr {[lsearch -exact $port_order $net] + 1}]
-}
 
 # channels in the order of the control outputs: input pin, stage nets, output stem
 set channels {
@@ -384,9 +363,6 @@ reach LC DVDD [expr {$left + 2.0}]
 tag AVDD metal1 0.3 [expr {$base + $avdd_y}] [port_index AVDD]
 tag AVSS metal1 0.3 [expr {$base + $avss_y}] [port_index AVSS]
 
-channels
+tracks
 
-select top cell
-writeall force
-gds write javal_drive.gds
-quit -noprompt
+save_block javal_drive

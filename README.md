@@ -256,6 +256,8 @@ gives it. Its droop row is judged on layout, 0.0041 to 0.0152 mV/ms at 70 C (CI 
 
 ![the four blocks](doc/layout.png)
 
+Areas and the extracted wiring capacitance are signoff's figures from the CI run of bb15ea2.
+
 | Block | Size | Area (area_um2) | Budget | Wiring (wiring_fF) |
 |---|---|---|---|---|
 | javal_core | 246 um × 175 um | 43,134 um2 | 43,134 um2 (drawn first) | 1136 fF |
