@@ -3,7 +3,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ      := build/seq
 RTL      := rtl/javal_seq.sv
 
-.PHONY: all cosim gates logic logic_gates cycle layout netlists layout_png flow plots records test corners cost clean
+.PHONY: all cosim gates logic logic_gates cycle layout netlists layout_png flow plots records test corners internal cost clean
 
 all: cosim gates layout netlists
 
@@ -126,5 +126,9 @@ cost:
 corners: all
 	python3 -m javal.corners
 
+# INTERNAL MODE OUTSIDE CI, written to doc/internal.rst
+internal: all
+	python3 -m javal.corners internal
+
 clean:
-	rm -rf $(SEQ) build/layout build/netlists build/corners build/flow build/plots build/records
+	rm -rf $(SEQ) build/layout build/netlists build/corners build/internal build/flow build/plots build/records

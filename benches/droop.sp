@@ -2,7 +2,7 @@ JAVAL hold droop: settled output after short and 1.1 ms sleeps, VOUT floating th
 .include ../cells/javal.spice
 .include rig.spice
 .include rig_phase.spice
-.param code=16 cload=20p
+.param code=16 bgcode=32 cload=20p
 
 * supplies ramp up from zero as on the chip
 vavdd AVDD 0 PWL(0 0 1u {vdd})
@@ -24,6 +24,9 @@ vph_tgt ph_tgt 0 PWL(0 0 1.998u 0 2u {dvdd} 18.748u {dvdd} 18.75u 0)
 vph_read ph_read 0 PWL(0 0 18.998u 0 19u {dvdd} 30.248u {dvdd} 30.25u 0 49.998u 0 50u {dvdd}
 + 60.248u {dvdd} 60.25u 0 1159.998u 0 1160u {dvdd} 1170.248u {dvdd} 1170.25u 0 1189.998u 0 1190u {dvdd}
 + 1200.248u {dvdd} 1200.25u 0 2299.998u 0 2300u {dvdd})
+vph_bg_on ph_bg_on 0 0
+vph_bg_fast ph_bg_fast 0 0
+vph_internal ph_internal 0 0
 vph_guard ph_guard 0 PWL(0 0 18.248u 0 18.25u {dvdd} 29.998u {dvdd} 30u 0 53.498u 0 53.5u {dvdd}
 + 59.998u {dvdd} 60u 0 1163.498u 0 1163.5u {dvdd} 1169.998u {dvdd} 1170u 0 1193.498u 0 1193.5u {dvdd}
 + 1199.998u {dvdd} 1200u 0 2303.498u 0 2303.5u {dvdd})

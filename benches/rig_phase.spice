@@ -7,3 +7,6 @@ xph_guard guard ph_guard DVDD 0 sg13g2_buf_1
 xph_tgt tgt ph_tgt DVDD 0 sg13g2_buf_1
 xph_trim_apply trim_apply ph_trim_apply DVDD 0 sg13g2_buf_1
 xph_read read ph_read DVDD 0 sg13g2_buf_1
+xph_bg_on bg_on ph_bg_on DVDD 0 sg13g2_buf_1
+xph_bg_fast bg_fast ph_bg_fast DVDD 0 sg13g2_buf_1
+xph_internal internal ph_internal DVDD 0 sg13g2_buf_1

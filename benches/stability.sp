@@ -16,14 +16,18 @@ ccm_r VCM_r 0 10p
 vtgt_r vtgt_src_r 0 1.2
 rtgt_r vtgt_src_r VTGT_r 1k
 ctgt_r VTGT_r 0 10p
-xdrive_r AVDD 0 DVDD hi hi 0 hi 0 hi hi 0 0 0 0 hi
+xdrive_r AVDD 0 DVDD hi hi 0 hi 0 hi hi 0 0 0 0 hi 0 0 0 0 0 0 0 0 0
 + bias_on_h_r bias_on_hb_r buf_on_h_r buf_on_hb_r samp_h_r samp_hb_r guard_h_r guard_hb_r tgt_h_r tgt_hb_r
 + apply_h_r apply_hb_r read_h_r read_hb_r sel0_h_r sel0_hb_r sel1_h_r sel1_hb_r sel2_h_r sel2_hb_r
-+ sel3_h_r sel3_hb_r sel4_h_r sel4_hb_r javal_drive
++ sel3_h_r sel3_hb_r sel4_h_r sel4_hb_r
++ bg_on_h_r bg_on_hb_r bg_fast_h_r bg_fast_hb_r internal_h_r internal_hb_r bgt0_h_r bgt0_hb_r bgt1_h_r bgt1_hb_r bgt2_h_r bgt2_hb_r bgt3_h_r bgt3_hb_r bgt4_h_r bgt4_hb_r bgt5_h_r bgt5_hb_r javal_drive
 xbias_r AVDD 0 bias_on_h_r bias_on_hb_r nb_r pb_r javal_bias
 xbuf_r AVDD 0 buf_on_h_r buf_on_hb_r samp_h_r samp_hb_r nb_r pb_r tail_r dp_r dn_r gtail_r gdrain_r VG_r xo_r
 + javal_buffer
-xcore_r AVDD 0 VCM_r VTGT_r VOUT_r VG_r samp_h_r samp_hb_r guard_h_r guard_hb_r tgt_h_r tgt_hb_r read_h_r read_hb_r
+xbandgap_r AVDD 0 bg_on_h_r bg_on_hb_r bg_fast_h_r bg_fast_hb_r internal_h_r internal_hb_r
++ bgt0_h_r bgt0_hb_r bgt1_h_r bgt1_hb_r bgt2_h_r bgt2_hb_r bgt3_h_r bgt3_hb_r bgt4_h_r bgt4_hb_r bgt5_h_r bgt5_hb_r
++ VTGT_r VCM_r vtgt_sel_r vcm_sel_r javal_bandgap
+xcore_r AVDD 0 vcm_sel_r vtgt_sel_r VOUT_r VG_r samp_h_r samp_hb_r guard_h_r guard_hb_r tgt_h_r tgt_hb_r read_h_r read_hb_r
 + apply_h_r apply_hb_r sel0_h_r sel0_hb_r sel1_h_r sel1_hb_r sel2_h_r sel2_hb_r sel3_h_r sel3_hb_r sel4_h_r sel4_hb_r
 + tail_r dp_r dn_r gtail_r gdrain_r javal_core
 cl_r VOUT_r 0 {cload}
@@ -49,14 +53,18 @@ ccm_s VCM_s 0 10p
 vtgt_s vtgt_src_s 0 1.2
 rtgt_s vtgt_src_s VTGT_s 1k
 ctgt_s VTGT_s 0 10p
-xdrive_s AVDD 0 DVDD hi hi hi 0 hi 0 0 0 0 0 0 hi
+xdrive_s AVDD 0 DVDD hi hi hi 0 hi 0 0 0 0 0 0 hi 0 0 0 0 0 0 0 0 0
 + bias_on_h_s bias_on_hb_s buf_on_h_s buf_on_hb_s samp_h_s samp_hb_s guard_h_s guard_hb_s tgt_h_s tgt_hb_s
 + apply_h_s apply_hb_s read_h_s read_hb_s sel0_h_s sel0_hb_s sel1_h_s sel1_hb_s sel2_h_s sel2_hb_s
-+ sel3_h_s sel3_hb_s sel4_h_s sel4_hb_s javal_drive
++ sel3_h_s sel3_hb_s sel4_h_s sel4_hb_s
++ bg_on_h_s bg_on_hb_s bg_fast_h_s bg_fast_hb_s internal_h_s internal_hb_s bgt0_h_s bgt0_hb_s bgt1_h_s bgt1_hb_s bgt2_h_s bgt2_hb_s bgt3_h_s bgt3_hb_s bgt4_h_s bgt4_hb_s bgt5_h_s bgt5_hb_s javal_drive
 xbias_s AVDD 0 bias_on_h_s bias_on_hb_s nb_s pb_s javal_bias
 xbuf_s AVDD 0 buf_on_h_s buf_on_hb_s samp_h_s samp_hb_s nb_s pb_s tail_s dp_s dn_s gtail_s gdrain_s VG_s xo_s
 + javal_buffer
-xcore_s AVDD 0 VCM_s VTGT_s VOUT_s VG_s samp_h_s samp_hb_s guard_h_s guard_hb_s tgt_h_s tgt_hb_s read_h_s read_hb_s
+xbandgap_s AVDD 0 bg_on_h_s bg_on_hb_s bg_fast_h_s bg_fast_hb_s internal_h_s internal_hb_s
++ bgt0_h_s bgt0_hb_s bgt1_h_s bgt1_hb_s bgt2_h_s bgt2_hb_s bgt3_h_s bgt3_hb_s bgt4_h_s bgt4_hb_s bgt5_h_s bgt5_hb_s
++ VTGT_s VCM_s vtgt_sel_s vcm_sel_s javal_bandgap
+xcore_s AVDD 0 vcm_sel_s vtgt_sel_s VOUT_s VG_s samp_h_s samp_hb_s guard_h_s guard_hb_s tgt_h_s tgt_hb_s read_h_s read_hb_s
 + apply_h_s apply_hb_s sel0_h_s sel0_hb_s sel1_h_s sel1_hb_s sel2_h_s sel2_hb_s sel3_h_s sel3_hb_s sel4_h_s sel4_hb_s
 + tail_s dp_s dn_s gtail_s gdrain_s javal_core
 cl_s VOUT_s 0 {cload}

@@ -6,12 +6,13 @@ vdvdd_seq DVDD_SEQ 0 PWL(0 0 1u {dvdd})
 * Awake and settled, the sequencer idles with EN high and its register clock gated, so only the
 * synchronisers and the clock gate see the 4 MHz clock. Reset, then EN, then eight clocks of that
 * idle are simulated.
-xseq DVDD_SEQ CLK RST_N EN REFRESH READY seq_bias_on seq_buf_on seq_samp seq_guard seq_tgt seq_trim_apply seq_read
-+ javal_seq_gates
+xseq DVDD_SEQ CLK RST_N EN REFRESH MODE READY seq_bias_on seq_buf_on seq_samp seq_guard seq_tgt seq_trim_apply
++ seq_read seq_bg_on seq_bg_fast seq_internal javal_seq_gates
 vclk CLK 0 PULSE(0 {dvdd} 10n 2n 2n 123n 250n 20)
 vrst RST_N 0 PWL(0 0 1.498u 0 1.5u {dvdd})
 ven EN 0 PWL(0 0 1.998u 0 2u {dvdd})
 vrefresh REFRESH 0 0
+vmode MODE 0 0
 
 .tran 1u 5.1u 0 0.25u uic
 .control

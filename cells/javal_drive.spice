@@ -1,8 +1,11 @@
 * javal_drive: level shifters and switch gate drivers
 
 .subckt javal_drive AVDD AVSS DVDD bias_on buf_on samp guard tgt trim_apply read trim0 trim1 trim2 trim3 trim4
++ bg_on bg_fast internal bg_trim0 bg_trim1 bg_trim2 bg_trim3 bg_trim4 bg_trim5
 + bias_on_h bias_on_hb buf_on_h buf_on_hb samp_h samp_hb guard_h guard_hb tgt_h tgt_hb
 + apply_h apply_hb read_h read_hb sel0_h sel0_hb sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb
++ bg_on_h bg_on_hb bg_fast_h bg_fast_hb internal_h internal_hb
++ bgt0_h bgt0_hb bgt1_h bgt1_hb bgt2_h bgt2_hb bgt3_h bgt3_hb bgt4_h bgt4_hb bgt5_h bgt5_hb
 
 * DVDD DETECTOR
 * dvdd_low is a latch node that rests high while DVDD is absent and holds every shifter in its
@@ -36,6 +39,24 @@ xread_1 DVDD AVSS read read_b javal_drive_inverter
 xread_2 DVDD AVSS read_b read_t javal_drive_inverter
 xapply_1 DVDD AVSS trim_apply apply_b javal_drive_inverter
 xapply_2 DVDD AVSS apply_b apply_t javal_drive_inverter
+xbg_on_1 DVDD AVSS bg_on bg_on_b javal_drive_inverter
+xbg_on_2 DVDD AVSS bg_on_b bg_on_t javal_drive_inverter
+xbg_fast_1 DVDD AVSS bg_fast bg_fast_b javal_drive_inverter
+xbg_fast_2 DVDD AVSS bg_fast_b bg_fast_t javal_drive_inverter
+xinternal_1 DVDD AVSS internal internal_b javal_drive_inverter
+xinternal_2 DVDD AVSS internal_b internal_t javal_drive_inverter
+xbgt0_1 DVDD AVSS bg_trim0 bgt0_b javal_drive_inverter
+xbgt0_2 DVDD AVSS bgt0_b bgt0_t javal_drive_inverter
+xbgt1_1 DVDD AVSS bg_trim1 bgt1_b javal_drive_inverter
+xbgt1_2 DVDD AVSS bgt1_b bgt1_t javal_drive_inverter
+xbgt2_1 DVDD AVSS bg_trim2 bgt2_b javal_drive_inverter
+xbgt2_2 DVDD AVSS bgt2_b bgt2_t javal_drive_inverter
+xbgt3_1 DVDD AVSS bg_trim3 bgt3_b javal_drive_inverter
+xbgt3_2 DVDD AVSS bgt3_b bgt3_t javal_drive_inverter
+xbgt4_1 DVDD AVSS bg_trim4 bgt4_b javal_drive_inverter
+xbgt4_2 DVDD AVSS bgt4_b bgt4_t javal_drive_inverter
+xbgt5_1 DVDD AVSS bg_trim5 bgt5_b javal_drive_inverter
+xbgt5_2 DVDD AVSS bgt5_b bgt5_t javal_drive_inverter
 
 * TRIM BIT LOGIC
 * sel is trim AND NOT trim_apply
@@ -63,6 +84,15 @@ xsel1_shift AVDD AVSS sel1_t sel1_b rest dvdd_ok sel1_h sel1_hb javal_drive_shif
 xsel2_shift AVDD AVSS sel2_t sel2_b rest dvdd_ok sel2_h sel2_hb javal_drive_shifter
 xsel3_shift AVDD AVSS sel3_t sel3_b rest dvdd_ok sel3_h sel3_hb javal_drive_shifter
 xsel4_shift AVDD AVSS sel4_t sel4_b rest dvdd_ok sel4_h sel4_hb javal_drive_shifter
+xbg_on_shift AVDD AVSS bg_on_t bg_on_b rest dvdd_ok bg_on_h bg_on_hb javal_drive_shifter
+xbg_fast_shift AVDD AVSS bg_fast_t bg_fast_b rest dvdd_ok bg_fast_h bg_fast_hb javal_drive_shifter
+xinternal_shift AVDD AVSS internal_t internal_b rest dvdd_ok internal_h internal_hb javal_drive_shifter
+xbgt0_shift AVDD AVSS bgt0_t bgt0_b rest dvdd_ok bgt0_h bgt0_hb javal_drive_shifter
+xbgt1_shift AVDD AVSS bgt1_t bgt1_b rest dvdd_ok bgt1_h bgt1_hb javal_drive_shifter
+xbgt2_shift AVDD AVSS bgt2_t bgt2_b rest dvdd_ok bgt2_h bgt2_hb javal_drive_shifter
+xbgt3_shift AVDD AVSS bgt3_t bgt3_b rest dvdd_ok bgt3_h bgt3_hb javal_drive_shifter
+xbgt4_shift AVDD AVSS bgt4_t bgt4_b rest dvdd_ok bgt4_h bgt4_hb javal_drive_shifter
+xbgt5_shift AVDD AVSS bgt5_t bgt5_b rest dvdd_ok bgt5_h bgt5_hb javal_drive_shifter
 
 .ends javal_drive
 

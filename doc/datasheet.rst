@@ -35,12 +35,16 @@ Blocks
      - Area (um2)
    * - javal_seq
      - phase sequencer on DVDD, clocked at 4 MHz and gated off when idle
-     - SystemVerilog, 288 cells after the stock flow
-     - 3,487
+     - SystemVerilog, 371 cells after the stock flow
+     - 4,551
    * - javal_drive
-     - cross-coupled 1.2 V to 3.3 V level shifters and switch gate drivers, off while DVDD is absent
+     - twenty-one cross-coupled 1.2 V to 3.3 V level shifters and switch gate drivers, off while DVDD is absent
      - drawn in Magic, extracted
-     - 5,929
+     - 9,895
+   * - javal_bandgap
+     - current-mode bandgap with 1.2 V and 1.6 V taps, their filters and the mode switches, on during an internal refresh only
+     - schematic, not drawn
+     - 25,000 budgeted
    * - javal_bias
      - subthreshold beta-multiplier with start-up, switched by bias_on
      - drawn in Magic, extracted
@@ -54,10 +58,10 @@ Blocks
      - drawn in Magic, extracted
      - 43,134
 
-The areas are those of the drawn blocks (signoff's area_um2 in the CI run of bb15ea2) and the
-sequencer's placed cells after the stock flow. They add
-up to 87,226 um2, which leaves about 33,000 um2 of the 0.12 mm2 planned for the macro to the spacing and
-wiring between the blocks. The blocks are drawn and checked one by one, and the macro's own layout is
+The areas are those of the drawn blocks (signoff's area_um2 in the CI run of bb15ea2, the drive's from
+a drc, lvs and pex run of the tree of this landing) and the sequencer's placed cells after the stock flow.
+The drawn blocks add up to 92,256 um2; with the bandgap's budget of 25,000 um2 the 0.12 mm2 planned for the
+macro leaves little to the spacing and wiring between the blocks. The blocks are drawn and checked one by one, and the macro's own layout is
 not drawn. The extraction of each block is capacitance only.
 
 .. image:: layout.png
@@ -114,6 +118,14 @@ Pins
      - in
      - DVDD
      - static trim code, 16 is no correction, one step is 0.25 mV at 1.2 V
+   * - MODE
+     - in
+     - DVDD
+     - 0 refreshes from the VTGT and VCM pins, 1 from the on-chip bandgap; read at the start of each refresh
+   * - BG_TRIM[5:0]
+     - in
+     - DVDD
+     - static bandgap trim, 32 is no correction, one step is 0.98 mV at the 1.2 V tap
    * - READY
      - out
      - DVDD
@@ -170,8 +182,8 @@ corners are in doc/corners.rst.
 Timing
 ------
 
-A refresh starts on a rising edge of REFRESH while EN is 1. The sequencer samples for 64 clocks (16 us)
-with the buffer closed on fb through S_b. The hold edge then opens S_s and S_b, closes the guards, moves
+A refresh starts on a rising edge of REFRESH while EN is 1. The sequencer samples for 64 clocks (16 us),
+or 128 clocks on the first refresh after reset, with the buffer closed on fb through S_b. The hold edge then opens S_s and S_b, closes the guards, moves
 the trim plates, opens S_tgt and closes S_read, one clock apart, and READY rises after 16 more clocks
 of settling. READY falls at once when a refresh starts or EN falls.
 
@@ -215,6 +227,28 @@ charge is discarded, and READY then stays low until another refresh completes.
      - 3 clocks
      - 4 clocks
 
+Internal mode
+-------------
+
+With MODE at 1 a refresh takes its sources from javal_bandgap, and the VTGT and VCM pins may be left
+open. The bandgap starts on the REFRESH edge and the sequencer counts 64 clocks for its start-up (at most
+10 us). S_s and S_tgt then close with R_f shorted for 64 clocks (640 on the first refresh after reset,
+which recharges CS, CF and the filter from 0 V), and the sampling goes on through R_f for 1000 clocks.
+The hold edge follows as in the external mode, and the bandgap turns off one clock after S_tgt opens. A
+refresh therefore takes 282 us from REFRESH to the hold edge, 426 us the first time after reset, and
+READY rises 4 us later. EN falling at any point aborts the refresh, and the bandgap turns off at the pin.
+
+The production trim in the internal mode sets BG_TRIM first, from reads at codes 32 and 16, then TRIM
+from a read at the chosen BG_TRIM, and verifies both, at 27 C and nominal supplies.
+
+The locked held-error row of the specification (1 mV) is met in the external mode. The internal mode has
+rows of its own: its held error after both trims is held to 2 mV over the corners, with 1 mV as a
+stretch, because the bandgap's curvature and the drift that its amplifier's offset leaves once trimmed
+add to the external mode's budget. Its current while refreshing (26.3 uA at tt, from both rails, with the
+sequencer counting) exceeds the 20 uA of the active row, which the external mode meets, and its sampled
+noise (128 uV rms at tt) exceeds its own 100 uV row. Both are open items in signoff/pending. javal_bandgap
+is simulated as a schematic; it is not drawn yet.
+
 Power-up order
 --------------
 
@@ -257,9 +291,10 @@ it is 37.2, 36.4 and 39.2 uV rms at tt, slow_cold and fast_hot, dominated by the
 thick-oxide input pair. Both come from .noise, because ngspice's devices are silent in transient, and
 they apply while READY is high (VOUT follows VCM for the 16 us of sampling).
 
-The sequencer holds 288 cells in 3487.3 um2 after the stock OpenROAD flow, with its clock gate kept as one
-sg13g2_lgcp_1. Its worst setup slack is 148.58 ns and its worst hold slack 0.118 ns over the slow and
-fast Liberty corners with a 5% derate, at the 250 ns clock, and the route has no violation.
+The sequencer holds 371 cells in 4550.5 um2 after the stock OpenROAD flow, with its clock gate kept as one
+sg13g2_lgcp_1. Its worst setup slack is 148.49 ns and its worst hold slack 0.105 ns over the slow and
+fast Liberty corners with a 5% derate, at the 250 ns clock, and the route has no violation (``make flow``
+on the tree of the internal mode's landing, outside CI).
 
 .. image:: javal_wake.png
    :alt: wake from EN at the three corners

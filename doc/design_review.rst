@@ -335,9 +335,11 @@ and M2 are open: the delayed closing tried for them failed in CI (doc/failures.r
        large pair in, and is 0.59 mV from settled at the hold edge with VREF 2.0 V. The production
        trim programs from a cold refresh, so its code can be off by one there.
      - high
-     - Open. Closing the pair 2.3 to 4 us after samp fixed it in single runs but made ngspice fail
-       in CI, and was taken out. A second refresh before the output is used avoids it (datasheet).
-     - signoff/pending: sampling_pair_hazards
+     - The first refresh after reset samples for 128 clocks (32 us) in the external mode and keeps R_f
+       shorted for 160 us in the internal mode; later refreshes keep 16 us. Closing the pair 2.3 to 4 us
+       after samp fixed it in single runs but made ngspice fail in CI, and was taken out.
+     - sequencer testbench (first refresh in both modes, an aborted first refresh); trim testbench,
+       which now programs a first refresh; ``make corners`` at the VREF corners
      - held error after trim 0.43 mV at slow_cold with VREF 2.0 V (trim, crossed corners, run once
        outside CI)
    * - M2
@@ -345,7 +347,8 @@ and M2 are open: the delayed closing tried for them failed in CI (doc/failures.r
        (slow_cold, VREF 2.0 V) and −1.05 V (fast_hot, VREF 0.8 V) for 10 to 30 ns on a cold refresh,
        and to −0.17 to −0.26 V on a refresh from read.
      - medium
-     - Open, with M1. Moving xq to VOUT before the pair closes held gn within 5 mV in single runs.
+     - Open. Moving xq to VOUT before the pair closes held gn within 5 mV in single runs. It needs xq's
+       switch on a phase of its own, which the drive could take from buf_on and not read; not built.
      - signoff/pending: sampling_pair_hazards
      - gn at −0.56 and −1.05 V (scratch decks, run once outside CI)
    * - M3
@@ -532,14 +535,113 @@ schematics (CI, named in the README).
      - logic testbench (read falls with bias_on at every sleep)
      - no failure (logic, CI)
 
+Schematic against drawn blocks
+------------------------------
+
+Each figure at the three corners with javal_buffer, javal_bias and javal_drive as schematics and the
+core extracted (CI of f02b0a0), beside the same testbenches with all four blocks extracted (CI of
+bb15ea2). Where a row moved by more than a tenth of its margin, the cause was found by running the
+testbench again with one block back on its schematic (build/check configurations with that block's
+layout key emptied, ``signoff sim ... --corner CORNER``, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic blocks
+     - Drawn blocks
+   * - wake kick
+     - tt
+     - 3.9 mV
+     - 14.9 mV
+   * - 
+     - slow_cold
+     - 6.3 mV
+     - 21.7 mV
+   * - 
+     - fast_hot
+     - 27.5 mV
+     - 28.4 mV
+   * - wake into 20 pF
+     - tt
+     - 2.26 us
+     - 2.15 us
+   * - 
+     - slow_cold
+     - 3.07 us
+     - 3.04 us
+   * - 
+     - fast_hot
+     - 1.68 us
+     - 1.52 us
+   * - phase margin, worst load
+     - tt
+     - 66.8 deg
+     - 68.0 deg
+   * - 
+     - slow_cold
+     - 67.1 deg
+     - 68.9 deg
+   * - 
+     - fast_hot
+     - 65.9 deg
+     - 66.2 deg
+   * - PSRR at 1 kHz
+     - tt
+     - 63.5 dB
+     - 62.9 dB
+   * - 
+     - slow_cold
+     - 62.2 dB
+     - 61.7 dB
+   * - 
+     - fast_hot
+     - 61.0 dB
+     - 60.8 dB
+   * - active current, both rails
+     - tt
+     - 16.2 uA
+     - 18.5 uA
+   * - model wake against transistors
+     - fast_hot
+     - 4.8%
+     - 13.6%
+   * - hold drift at 0 C
+     - tt
+     - 0.0090 mV/ms
+     - 0.0064 mV/ms
+
+
+- The active current rose by 2.4 uA, all of it in the buffer's output stage. The class-AB control pair
+  mabp and mabn is drawn as two 1 um halves, in common centroid with its 1 um replicas, where the
+  schematic had one 2 um device. Through the narrow-width effect that sets 2.4 uA more quiescent
+  current. The schematic written with the drawn halves draws 18.52 uA, and with javal_bias or
+  javal_drive back on their schematics the macro still draws 18.54 uA (supply, tt). The schematic now
+  holds the drawn halves, so both views agree.
+- The same halves make the wake into 20 pF faster (1.44 us at fast_hot on the schematic with the
+  halves) and raise the phase margin at 50 pF (72.0 deg at slow_cold), and the extraction's wiring takes
+  part of both back. The model's wake terms moved by less than 0.03 us, apart from the split between
+  its bias and hold-off terms, so its error against the transistors rose to 13.6% at fast_hot, inside
+  the 15% row. On the schematic with the halves it is 19.1%. The cause is not traced, and the row stands
+  in signoff/pending as an open risk.
+- The wake kick rose at tt and slow_cold through the buffer's extraction: the schematic with the drawn
+  halves reads 5.2 and 5.9 mV there. gp and gn carry 116 and 132 fF of wiring. xcgn was retuned over
+  six, eight and ten units at the three corners, and eight units, its schematic value, still give the
+  lowest worst case (design review D3). The worst kick over the corners moved from 27.5 to 28.4 mV.
+- The hold drift at 0 C is the simulation's own floor, and it moves by thousandths of a mV/ms with any
+  change of the netlist, as it did with the largest step (Held charge in simulation, above).
+- Every other row moved by less than a tenth of its margin. The bias start doubled (0.22 to 0.42 us at
+  tt) with the wiring on nb and pb, and stays far inside its 5 us row.
+
 Review of the planned refresh from the on-chip bandgap
 ------------------------------------------------------
 
 The plan's refresh from an on-chip sampled bandgap was reviewed before any of it was built, and found B1
-to B5. The internal mode, its bandgap and its testbenches are not built yet, so every finding below is
-open, covered by no test or run so far, and listed with the fix that the plan took. The CI time on which
-B5 draws is that of the external mode today: 97.2 CPU minutes and 957 s on 8 cores (CI of a7ccbe4,
-README, CI time).
+to B5. The internal mode is now built on transistors, with javal_bandgap as a schematic and the other
+blocks extracted. Figures below come from ``signoff sim signoff/javal.toml BENCH --corner CORNER`` on the
+tree of this landing, outside CI, unless they name another run. The CI run of the landing reports the
+same testbenches in its own table.
 
 .. list-table::
    :header-rows: 1
@@ -550,43 +652,130 @@ README, CI time).
      - Severity
      - Fix
      - Covered by
-     - First figure
+     - Figure
    * - B1
      - The unfiltered 1.6 V tap puts its noise on fs up to about 140 kHz while fb follows it only below
        the sampling loop's crossover, so the held fs − fb keeps 57 to 72 uV of it.
      - high
-     - The tap reaches VCM through R_v, and the noise table carries R_f's kT/CF and the VCM term.
-     - none yet; the internal noise testbench, with the bandgap's, R_f's and the tap's shares apart
-     - none
+     - The tap reaches vcm through R_v (615 um of rhigh, about 25 us with CS and the tap's own
+       resistance), and the noise testbench of the internal mode prints the shares apart.
+     - noise_internal testbench, row internal_sampled_noise (100 uV rms), in signoff/pending
+     - at tt: 128.0 uV rms in all, bandgap 116.6, R_f 19.3, R_v 8.1, buffer and switches 48.4 (146.8 at
+       fast_hot; no operating point at slow_cold). The VCM term is within its 15 uV; the bandgap's spot
+       noise (1.27 uV/rtHz at 1 kHz against 0.6) is not
    * - B2
      - Below the emitters' turn-on the core's branch nodes differ by less than 3 sigma of the
        amplifier's offset, so a start-up that lets go early can leave the core dead on an adverse sample.
      - high
-     - The start-up holds until the emitter node is above turn-on; the start-up row also runs on the
-       ten-sample mismatch draw at tt.
-     - none yet; the bandgap start-up row at the corners and on the mismatch draw
-     - none
+     - The start-up lets go only once the emitter node ea is past diode turn-on, through msd. The
+       start-up row also runs on the ten-sample mismatch draw at tt.
+     - bandgap testbench, rows bandgap_startup and bandgap_startup_mismatch
+     - 8.65, 9.46 and 9.10 us at the three corners; 8.62 to 8.95 us on the ten samples at tt, all
+       started
    * - B3
      - The plan's sleep table split the 100 nA row exactly, so new shifters and the bandgap would take
        it to about 125 nA.
      - medium
-     - The table was a split, not an estimate. The macro draws 0.43 nA asleep at tt and 70 C, and the
-       new parts get at most 5 nA.
-     - none yet; the sleep row at 70 C with every new part present, the bandgap's share printed
-     - 0.43 nA without the new parts (supply, CI)
+     - The table was a split, not an estimate. The new shifters and the bandgap add to the sleep row
+       of the supply testbench, and the internal supply testbench prints the bandgap's share at 70 C.
+     - supply testbench, row sleep_current at 70 C, with the 21-shifter drive and the bandgap in
+       the macro; supply_internal testbench, figure bandgap_sleep_70c_na
+     - see the README's results; bandgap off 0.13 nA at tt and 27 C, 0.54 nA at fast_hot
    * - B4
      - A bandgap at 40 uA during a refresh breaks the 20 uA active row, and the internal mode's held
        error over temperature is about 1.8 mV against the specification's 1 mV.
      - medium
-     - The bandgap draws at most 3.5 uA at tt, with its own active row in the internal mode; the
-       internal held error is its own row at 2 mV with 1 mV as its stretch, and the locked held-error row
-       is met in the external mode.
-     - none yet; the internal supply and held-error rows
-     - none
+     - The bandgap draws 3.28 uA at tt. The internal held error is its own row at 2 mV with 1 mV as its
+       stretch, and the locked held-error row stays in the external mode. The internal refresh current
+       row misses: the macro awake already draws 18.5 uA, and the counting sequencer adds 3.2 uA.
+     - rows bandgap_on_current, internal_refresh_current and internal_held_error
+     - 26.3 uA refreshing at tt (in signoff/pending); held error after both trims 0.098, 0.681 and
+       0.986 mV at tt, slow_cold and fast_hot
    * - B5
-     - The internal benches had no CPU line, and need at least 165 CPU minutes.
+     - The internal testbenches had no CPU line, and need at least 165 CPU minutes.
      - medium
-     - Each internal bench gets a CPU line, the internal mismatch draw is a make target with recorded
-       results, and each bench is timed before it joins CI.
-     - none yet; the CPU table that ``.ci/run`` prints
+     - Each internal testbench was timed before it joined CI. The whole internal cycle (about 25 CPU
+       minutes a corner), the held error at 0 and 70 C and the ten-sample draw of the internal held error
+       run in ``make internal``, which writes doc/internal.rst.
+     - the CPU table that ``.ci/run`` prints; ``make internal``
+     - trim_internal about 10 CPU minutes a corner, supply_internal 12, noise_internal 3, bandgap 0.7 a run
+
+Review of the landed held charge and READY
+------------------------------------------
+
+A clean-clone ``.ci/run`` of 06043a0 was read with its netlists and waveforms, and some runs repeated
+with parts changed, which found F1 to F4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - F1
+     - The README took fs's 0.02 mV/ms drift at 0 C for the models' leakage, which an operating point
+       with the held nodes pinned and the cap_cmim lines left out puts at 0.04 fA.
+     - low
+     - A leakage testbench pins fs, fb, t, cfb and the middle nodes at their sleep levels in an operating
+       point of the extracted core, buffer and bias, without the cap_cmim lines, prints each node's
+       leakage and the output drift that it alone gives from the node capacitances of a small-signal run,
+       and refuses a transient operating point. Its measure is tested on pinned nodes of known leakage of
+       either sign and on a missing node. The README's sentence is corrected.
+     - leakage testbench, row leakage_droop (0.01 mV/ms at 70 C); tests/test_leakage.py
+     - 0.00039, 0.00026 and 0.0030 mV/ms at 70 C; 12.3, 9.2 and 86.0 fA into fs, within 0.2% of fb
+   * - F2
+     - At sf, 3.6 V, 70 C the whole-cycle testbench ran to its end, but Icarus's shim printed a time
+       reversal of 5 ps, more than the sequencer's 1 ps precision, and the testbench refused the run.
+     - medium
+     - The sequencer's precision is 100 ps. The shim reports a step back only when it exceeds one tick,
+       and the clock and pins stay 1 ns or more apart, ten ticks. The corner sf_hot_high joins
+       benches/crossed.toml, and ``make corners`` runs the whole cycle at every crossed corner.
+     - the cycle testbench at sf_hot_high on 5fe1b23, built with 1 ps and with 100 ps; ``make corners``
+       with the whole cycle at every crossed corner was stopped after three corners (signoff/pending)
+     - the reversal did not recur on 5fe1b23 with either precision (cycle error 0.0329 mV both); the wake
+       kick reads 51.2 mV there, over the 50 mV row (signoff/pending)
+   * - F3
+     - At sf, 3.6 V and 0 C the hold row read 0.0131 mV/ms with VOUT floating, more than leakage and
+       more than its limit.
+     - low
+     - The corner was run again on 5fe1b23 with the largest step halved and with the short sleeps
+       lengthened, and hold_drift's text and the record in doc/failures.rst say what the row bounds.
+     - droop testbench and two scratch copies at sf_cold_high (doc/failures.rst, Held charge in
+       simulation)
+     - 0.0024 / 0.0026 mV/ms; 0.0050 / −0.0010 with the step halved; 0.0022 / 0.0017 with 100 us short
+       sleeps
+   * - F4
+     - The README had become a notebook of before and after.
+     - low
+     - The held-charge history and the schematic-against-drawn comparison moved to doc/failures.rst and
+       to this file, and the CI cost history to doc/failures.rst. The README keeps the design, the
+       results and the views, and points to them.
+     - this file and doc/failures.rst
      - none
+
+Changes made while the internal mode was built
+----------------------------------------------
+
+These depart from the plan, or were found while it was built.
+
+- S_hold, a switch between the 1.2 V tap and R_f, keeps the 4 pF filter capacitor off the tap until 10
+  to 15 us after bg_on, so the bandgap starts within 10 us.
+- The filter's time constant is about 74 us, not 60, because the tap sources through 1.5 MOhm. With
+  the start-up and coarse counts, 4.5 time constants would not fit in 300 us, so the fine part is 1000
+  clocks (250 us), and a later internal refresh takes 282 us from bg_on to the hold edge.
+- The first internal refresh after reset keeps R_f shorted for 160 us and takes 426 us, because its taps
+  must recharge CS, CF and the filter from 0 V (doc/failures.rst). This extends design review M1 to the
+  internal mode, past the 300 us budget of a later refresh.
+- The external-mode first refresh samples for 32 us (M1). A cold refresh at slow_cold with VREF 2.0 V is
+  read by ``make corners``.
+- The bandgap's filter node is tied to AVSS in the external mode, or every operating point of the macro
+  failed.
+- The production procedure reads the part four times in the internal mode: at BG_TRIM 32 and 16, at
+  the chosen bandgap code (the charge trim's read), and to verify. The bandgap step is not linear enough
+  to predict the charge code from the first two reads (0.43 mV off at tt).
+- The sequencer's clock runs through the whole internal refresh, and its gate netlist draws 3.67 uA
+  while it counts, against 0.46 uA idle.

@@ -390,3 +390,292 @@ Metal3 notch between close via pads
    (M3.b) in the drive, whose thin devices sit 0.63 um apart. The shared ``tracks`` step now fills the
    track to the pads' width between such pads. Of the other blocks only the bias has such a pair, and
    its extraction moved by 3 aF on nb.
+
+Held charge in simulation
+-------------------------
+
+Magic extracts the trim array as 47 separate 2 um cap_cmim units on t, and each kit cap_cmim is a
+55 mOhm resistor in series with its plate. On that netlist ngspice does not keep the charge of a
+floating node: in a hold at slow_cold and 0 C, where nothing leaks measurably, t ramped 6.9 mV/ms and the
+output 0.079 mV/ms, and the ramp moved with the integration method and the largest step but not with
+abstol, chgtol or reltol. ``make netlists`` therefore writes the netlists that the testbenches simulate
+(``javal/extracted.py``, given to signoff through the ``extracted`` key): the parallel units merged per plate
+into one instance with m, every MOS with pre_layout = 1 because the kit's Magic rules add no
+gate-to-diffusion capacitance, and the guard dummy's junctions computed from its drawn diffusion. Every
+transient runs gear integration with a largest step of 0.25 us (``tests/test_settings.py`` holds the decks
+and command benches to it).
+
+The hold row at 0 C (hold_drift) checks the result: at 0 C the leakage is too small to move the output,
+so what remains is the simulation's own error, which every held figure carries too. At slow_cold and
+0 C, in the 1.1 ms sleeps with VOUT floating and pulled to AVSS (droop testbench, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drift, floating / pulled
+     - Before: 47 units, 1 us largest step
+     - CI of 59780ce
+   * - output (droop measure)
+     - −0.079 / −0.062 mV/ms
+     - +0.0017 / +0.0039 mV/ms
+   * - t
+     - +6.94 / +5.52 mV/ms
+     - +0.25 / +0.22 mV/ms
+   * - fs
+     - +0.015 / +0.010 mV/ms
+     - +0.023 / +0.019 mV/ms
+   * - fb
+     - +2.38 / +1.98 mV/ms
+     - +0.61 / +0.66 mV/ms
+   * - ms, mb, mt
+     - −0.001, +0.004, +0.003 / −0.008, +0.005, +0.004 mV/ms
+     - −0.009, −0.007, 0.000 / −0.003, −0.011, 0.000 mV/ms
+
+- The output's drift at 0 C was 0.002 to 0.009 mV/ms at the three corners (CI of 59780ce), and it moved
+  by a few thousandths of a mV/ms between largest steps of 0.1, 0.25, 0.3 and 1 us. With all blocks
+  drawn it reads 0.0005 to 0.0064 mV/ms (CI of bb15ea2). That is the floor under every droop figure, so
+  the droop at tt and slow_cold (0.0070 and 0.0041 mV/ms at 70 C) cannot be told from zero. At fast_hot
+  the pulled sleep reads 0.0152 mV/ms, above the floor.
+- t still moves with the step (−0.57 to +0.49 mV/ms between the runs), so its drift is partly the
+  integration's. Cc passes about 1.2% of it to the output, within the floor above.
+- fs rises about 0.02 mV/ms at every corner and did not move with the step, the method or gmin. It is not
+  the models' leakage. The leakage testbench pins the held nodes at their sleep levels in an operating
+  point of the extracted core, buffer and bias, with the cap_cmim lines left out, and reads 0.04 to
+  0.10 fA out of fs at 0 C at tt and slow_cold, or 0.00001 mV/ms on 5.1 pF (run at 0 and 70 C outside
+  CI, on the tree that became this landing). fb, which follows the leaking cfb, couples onto fs through
+  9.5 fF of wiring and explains about a quarter of it; the rest is the simulation's. fb is not bounded.
+- The middle nodes ms, mb and mt move by at most 0.011 mV/ms at slow_cold and 0 C, and by at most
+  0.006 mV/ms at tt (droop measure on the droop records of the CI run; the guards hold them by design,
+  and at 70 C the outer devices' leakage moves them by up to 3.8 mV/ms at fast_hot).
+- The schematic's 0.003 mV/ms was not this effect: its trim units are single instances with m.
+
+The PSRR measure fitted its tone over one period with nothing removed, so the same ramp read as ripple.
+It now fits the level, a ramp and the window's harmonics up to the eighth of the tone in one solve.
+Droop at 70 C, PSRR at 1 kHz and the error at code 16 before and after both changes. Before is the CI
+run of 455bc83 for droop and PSRR, and the trim testbench at be77a0a (run outside CI) for the error at
+code 16; after is the CI run of 59780ce. The two middle columns come from psrr runs outside CI: the
+landed netlist and step read with the mended measure, and the merged netlist at 0.25 us (before the
+overlap and VG changes) read with the old one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - Mended PSRR measure on the 47 units, 1 us
+     - Merged netlist, old measure
+     - After
+   * - droop at 70 C
+     - tt
+     - 0.029 mV/ms
+     - 
+     - 
+     - 0.0076 mV/ms
+   * - 
+     - slow_cold
+     - 0.076 mV/ms
+     - 
+     - 
+     - 0.0040 mV/ms
+   * - 
+     - fast_hot
+     - 0.047 mV/ms
+     - 
+     - 
+     - 0.0140 mV/ms
+   * - PSRR at 1 kHz
+     - tt
+     - 63.7 dB
+     - 63.6 dB
+     - 64.0 dB
+     - 63.5 dB
+   * - 
+     - slow_cold
+     - 51.4 dB
+     - 62.3 dB
+     - 62.4 dB
+     - 62.3 dB
+   * - 
+     - fast_hot
+     - 53.1 dB
+     - 61.7 dB
+     - 61.3 dB
+     - 61.0 dB
+   * - error at code 16
+     - tt
+     - −0.0075 mV
+     - 
+     - 
+     - −0.0135 mV
+   * - 
+     - slow_cold
+     - +0.0125 mV
+     - 
+     - 
+     - +0.0096 mV
+   * - 
+     - fast_hot
+     - −0.0133 mV
+     - 
+     - 
+     - −0.0222 mV
+
+
+The error at code 16 moves by up to 9 uV: the switches' full gate overlap adds about 5 uV to each hold
+step, and VG's channel line, moved away from samp_h (17.45 to 0.08 fF), changes the kick that the
+middle nodes take at the hold edge. The trim takes both out.
+
+What the hold row at 0 C bounds was tested at the crossed corner sf, 3.6 V, DVDD 1.32 V and 0 C, where
+an older tree (06043a0) read 0.0131 mV/ms with VOUT floating. On the drawn blocks of 5fe1b23 the droop
+testbench reads 0.0024 mV/ms floating and 0.0026 pulled there. Run again with the largest step halved
+to 0.125 us, it reads 0.0050 and −0.0010, so the figure moves with the step by up to 0.004 mV/ms. With
+the short sleeps lengthened from 20 to 100 us it reads 0.0022 and 0.0017, within 0.001 of the first run,
+so the buffer's state at wake after a short sleep adds less than that. The row therefore bounds the
+simulation's own charge error together with whatever differs between a wake after a short and after a
+long sleep, and its 0.01 mV/ms limit holds at that corner. These three runs used scratch copies of the
+droop testbench (benches/crossed.toml with build/check configurations, outside CI).
+
+Bandgap and internal mode
+-------------------------
+
+These were met while javal_bandgap, the internal refresh and their testbenches were designed, in the
+bandgap testbench at the three corners and in scratch runs of the macro, none of them kept.
+
+Ports joined by case
+   The bandgap's ports were first planned as VTGT and VCM for the pins and vtgt and vcm for the core's
+   inputs. SPICE folds case, so ngspice joined each pair and left the core's inputs on the pins. The
+   core-side ports are named vtgt_sel and vcm_sel.
+
+Dead operating point of the core
+   The first sizing left the amplifier's tail at 3 mV at slow_cold, where the amplifier could not work,
+   and plain operating points landed in the core's second, dead state. The pair and the tail were widened,
+   the start-up's kick node is parked at AVDD once the core runs, and the bandgap testbench sweeps a
+   bench current into the emitter node down to zero at each operating point.
+
+Bandgap loop without compensation
+   The emitter node eb (about 165 kOhm) and the pair's gate capacitance made a pole near 200 kHz, and the
+   loop had 42 to 52 degrees. A 0.5 pF capacitor from the amplifier output to AVDD gives 61.7 to 66.6
+   degrees. A capacitor to the emitter node was faster but dragged it negative at start-up, and slow_cold
+   then took 13 us to start.
+
+Start-up kick
+   The first kick pulled the mirror gate to 0.2 V and the tap to 2 V, and NMOS switches in its path could
+   not pass 1.5 to 2 V from a 3.0 V gate at slow_cold. A 20-unit replica of a mirror device fed through a
+   resistor, switched by PMOS devices from an inverted start-up node, sets the gate near its working level.
+
+Filter capacitor recharged at every start
+   Connected to the tap from the start, the 4 pF filter capacitor loaded the tap's 2 MOhm, and start-up
+   took over 30 us. S_hold keeps the capacitor off the tap until 10 to 15 us after bg_on, set by a mirror
+   unit charging a capacitor. A first version latched by bg_fast was bistable in an operating point.
+
+rhigh longer than drawn
+   The kit's rhigh model takes 0.42 um of a 0.5 um drawn width, so R_f and R_v came out 10% long and
+   were resized.
+
+Bandgap filter left floating in the external mode
+   With the bandgap off, its filter node and R_f formed an island that only junctions held. Every
+   operating point of the macro then failed Newton's method, gmin stepping and source stepping, and the
+   stability and noise testbenches stopped with the read loop at 0.40 V. An NMOS tie from the filter node
+   to AVSS, on in the external mode, removes the island.
+
+First internal refresh far from the tap
+   After reset CS, CF and the 4 pF filter are at 0 V. When S_s and S_tgt close, the two taps, which source
+   through megaohms of string, fall to 0.57 and 0.75 V and recover over about 100 us. With a 32 us coarse
+   part the held output was 4.0 mV above the 1.2 V tap at tt and 9.1 mV at slow_cold (internal trim
+   testbench, code 32). The first refresh after reset now keeps R_f shorted for 160 us, so it takes 426 us
+   from bg_on to the hold edge. Later refreshes find the capacitors charged and keep to 282 us.
+
+Cold internal refresh over its budget
+   With 64 start-up clocks, a doubled coarse part and 1056 fine clocks, bg_on to the hold edge was 312 us
+   on a later refresh, over its 300 us. The fine part was cut to 1000 clocks, about 3.4 time constants of
+   R_f with CF, the filter capacitor and the tap's own resistance.
+
+Sequencer current while counting
+   Reading the sequencer's current through 32 clocks of an internal refresh on its gate netlist cost 16 to
+   18 CPU minutes a run, and a first version stopped with "timestep too small" at a clock edge. The
+   refresh figure has its own testbench over eight counted clocks, and the idle figure keeps its short run.
+   That testbench too stopped with "timestep too small" at a clock edge 5 us in with REFRESH at 2.4 us,
+   and ran with REFRESH at 2.65 us. The cause, stiffness of the gate netlist at its flops' edges, is not
+   cured, only moved off the grid of this run.
+
+Leakage read from a transient operating point
+   With its femtoampere tolerances tightened, the operating point of the sleeping core failed Newton's
+   method, and ngspice fell back on a transient operating point. Its capacitor currents read as −4.8 to
+   −5.7 pA into fs and fb, where the models leak 9 to 12 fA. The leakage testbench keeps ngspice's
+   tolerances, allows 2000 iterations, and refuses a run whose log shows a transient operating point.
+
+CI cost of the co-simulated clock
+---------------------------------
+
+From 06043a0 to a7ccbe4 every row, corner, mismatch sample and planted fault still ran, and no limit or
+gate changed. Three changes made the difference:
+
+- **The clock.** A 4 MHz clock in the kit's cells cost about 60 accepted and 20 rejected time points a
+  clock, more than half of every wake, cycle and model run, and a wake run took 4.5 minutes. The clock
+  ran from PULSE sources delayed to each burst, and a PULSE delayed by tens of microseconds loses the
+  breakpoints at the ends of its edges after its first pulse, so only the fast edges of the kit's buffer
+  on CLK kept the step control on the clock. The clock is now one PWL source with every corner of every
+  edge, and it drives the sequencer's bridge directly: CLK reaches nothing but the RTL in Icarus, so that
+  buffer loaded no circuit of the macro. A clock now costs about 30 time points (doc/failures.rst).
+- **The clock runs only where the sequencer acts**: through a refresh and into sleep, and from two
+  clocks before each wake until READY. The wake testbench ran 217 clocks and now runs 149, the cycle
+  testbench 306 and now 263. The wake testbench moved onto the shared rig (``javal/wake.py``), which the
+  model testbench's transistor wake also uses, so that both build the clock the same way.
+- **The sequencer's supply current from a run of its own.** Its gate netlist costs about 92 ms a time
+  point against 8 ms for the macro, and it ran through all 60 us of the supply testbench for the 4 us of
+  idle that are read. It now runs alone through reset, EN and eight clocks of idle (benches/supply_seq.sp),
+  and ``javal/supply.py`` adds its share to the macro's.
+
+The 0.25 us largest step stays in every transient. Each one reads an output that the buffer drives from
+the held nodes, except the supply runs, whose step the clock and the gate netlist set anyway. The decks
+already saved only the nodes that their measures read, and the matrix load takes 85% of a wake run.
+
+Every figure of the changed testbenches moved by less than a tenth of its margin; the rows of the other
+testbenches read the same to the last digit. At the three corners (tt, slow_cold, fast_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 06043a0
+     - a7ccbe4
+   * - cycle error (mV)
+     - 0.0079, 0.0185, 0.0071
+     - 0.0076, 0.0189, 0.0071
+   * - wake kick (mV)
+     - 3.9473, 6.2579, 27.4998
+     - 3.9441, 6.2616, 27.5059
+   * - wake into 20 pF (us)
+     - 2.2592, 3.0677, 1.6776
+     - 2.2599, 3.0674, 1.6786
+   * - wake unloaded and into 50 pF, worse (us)
+     - 3.7584, 3.7574, 3.7577
+     - 3.7585, 3.7574, 3.7664
+   * - unloaded output after READY (mV)
+     - 0.00115, 0.00499, 0.00151
+     - 0.00114, 0.00494, 0.00150
+   * - last departure to READY, 20 pF (us)
+     - 2.4912, 1.6829, 3.0727
+     - 2.4907, 1.6832, 3.0720
+   * - the same, 0 and 50 pF, worse (us)
+     - 0.9920, 0.9932, 0.9926
+     - 0.9921, 0.9932, 0.9842
+   * - model wake against transistors (%)
+     - 3.822, 7.925, 4.824
+     - 3.851, 7.915, 4.762
+   * - active current at tt (uA)
+     - 16.1506
+     - 16.1523
+   * - sleep current at tt and 70 C (nA)
+     - 0.428606
+     - 0.428589
+
+
+The largest move is the unloaded wake at fast_hot, 8.7 ns against a margin of 1.24 us. The guards' kick
+ends that wake, and its tail crosses the 0.5 mV band at a shallow slope, so a shift of a fraction of a
+nanosecond in the guards' closing and a different time grid move the crossing by some nanoseconds. READY
+moved by 0.3 ns at most, and now comes 4.7506 us after EN at every corner: the clock's event reaches the
+sequencer at the bridge's threshold on the source's ramp, no longer behind a buffer whose delay follows
+the corner. The cycle error's moves of 0.3 and 0.4 uV are below the simulation's own floor (the hold row
+at 0 C).

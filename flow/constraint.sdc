@@ -18,7 +18,7 @@ set_timing_derate -late 1.05
 # PORTS
 # Every port leaves a fifth of the period outside the sequencer.
 set outside [at_mean_arrival clk]
-set inputs [get_ports {RST_N EN REFRESH}]
+set inputs [get_ports {RST_N EN REFRESH MODE}]
 set_input_delay {*}$outside -max 50 $inputs
 set_input_delay {*}$outside -min 0 $inputs
 set_output_delay {*}$outside -max 50 [all_outputs]

@@ -6,8 +6,8 @@ import re
 import sys
 
 SUBCKT = "javal_seq_gates"
-PORTS = ["DVDD", "CLK", "RST_N", "EN", "REFRESH", "READY",
-         "bias_on", "buf_on", "samp", "guard", "tgt", "trim_apply", "read"]
+PORTS = ["DVDD", "CLK", "RST_N", "EN", "REFRESH", "MODE", "READY",
+         "bias_on", "buf_on", "samp", "guard", "tgt", "trim_apply", "read", "bg_on", "bg_fast", "internal"]
 SUPPLIES = {"VDD": "DVDD", "VSS": "0"}
 
 

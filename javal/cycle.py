@@ -8,7 +8,8 @@ WINDOW = 8e-6  # error is followed from READY to this long after EN
 HELD_LEAD = 10e-9  # the held VOUT is read this long before the EN edge
 
 
-PROGRAMMED = (26e-6, 27e-6)  # held output read after the first refresh
+COLD = rig.FIRST_SAMPLING - rig.SAMPLING  # the first refresh after reset samples this much longer
+PROGRAMMED = (26e-6 + COLD, 27e-6 + COLD)  # held output read after the first refresh
 
 
 def schedule():
@@ -18,12 +19,12 @@ def schedule():
     bursts while the sequencer acts: from reset through the first refresh and into sleep, around each wake
     until READY, and through the second refresh into sleep.
     """
-    first_wake = rig.clock_edge(28.75e-6 + SLEEP) + 1e-9
+    first_wake = rig.clock_edge(28.75e-6 + COLD + SLEEP) + 1e-9
     second_wake = rig.clock_edge(first_wake + 32.75e-6 + SLEEP) - 1e-9
-    en = [(2e-6, 1), (28e-6, 0), (first_wake, 1), (first_wake + 32e-6, 0), (second_wake, 1)]
+    en = [(2e-6, 1), (28e-6 + COLD, 0), (first_wake, 1), (first_wake + 32e-6, 0), (second_wake, 1)]
     refresh = [(3e-6, 1), (3.5e-6, 0), (first_wake + 9.5e-6, 1), (first_wake + 10e-6, 0)]
-    sources = [(30e-6, 0), (first_wake + 9e-6, 1), (first_wake + 34e-6, 0)]
-    clock = [(0, 29.3e-6), (first_wake - rig.CLOCK_LEAD, first_wake + READY_LIMIT + rig.CLOCK_LEAD),
+    sources = [(30e-6 + COLD, 0), (first_wake + 9e-6, 1), (first_wake + 34e-6, 0)]
+    clock = [(0, 29.3e-6 + COLD), (first_wake - rig.CLOCK_LEAD, first_wake + READY_LIMIT + rig.CLOCK_LEAD),
              (first_wake + 9.5e-6 - rig.CLOCK_LEAD, first_wake + 32.75e-6 + rig.CLOCK_LEAD),
              (second_wake - rig.CLOCK_LEAD, second_wake + READY_LIMIT + rig.CLOCK_LEAD)]
     stimulus = rig.Stimulus(stop=second_wake + WINDOW + 0.5e-6, en=en, refresh=refresh, clock=clock,

@@ -149,7 +149,84 @@ def startup(folder):
     print(f"bias_start_us = {max(figures.values()) * 1e6:.4f}")
 
 
-BENCHES = {"droop": droop, "psrr": psrr, "startup": startup}
+# INTERNAL SAMPLED NOISE
+INTERNAL_REFRESH = 1e-3 + 300e-6  # 1 ms asleep and an internal refresh from bg_on to READY
+BANDGAP = ".xbandgap_s."  # devices of the sampling network's bandgap
+FILTER_RESISTOR = ".xbandgap_s.xrf"  # R_f
+VCM_RESISTOR = ".xbandgap_s.xrv"  # R_v
+
+
+def read_ascii_raw(path):
+    """Vectors of an ngspice ASCII raw file of one real plot, by name."""
+    lines = Path(path).read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        numbers = [float(word) for line in lines[values_at:] for word in line.split()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise measure.MeasureError(f"{path} is not an ngspice ASCII raw file of one real plot: {error}") from None
+    if len(numbers) != points * (count + 1):
+        raise measure.MeasureError(f"{path} holds {len(numbers)} numbers, not {points} points of {count} vectors")
+    table = numpy.array(numbers).reshape(points, count + 1)[:, 1:]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def device_spectra(vectors):
+    """Each device's whole output noise density: onoise_ vectors that are not a part of another one's."""
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    return {name[len("onoise_"):]: vectors[name] for name in names
+            if not any(name != other and name.startswith(other + "_") for other in names)}
+
+
+def held_weight(frequency, interval):
+    """Weight of the noise frozen on CF: 1 above half the refresh rate, |1 - exp(-j 2 pi f T)|^2 under it."""
+    band = frequency >= 0.5 / interval
+    return numpy.where(band, 1.0, 4 * numpy.sin(numpy.pi * frequency * interval) ** 2)
+
+
+def shares(vectors, interval, groups):
+    """Weighted rms of the whole held noise and of each group of devices, and the devices in no group.
+
+    groups maps a name to a test on the device name; a device goes to the first group that takes it.
+    """
+    frequency = vectors.get("frequency")
+    total = vectors.get("onoise_spectrum")
+    if frequency is None or total is None:
+        raise measure.MeasureError("the noise record has no frequency or onoise_spectrum")
+    frequency = numpy.abs(frequency)
+    weight = held_weight(frequency, interval)
+    devices = device_spectra(vectors)
+    power = {name: 0.0 for name in groups}
+    power["rest"] = 0.0
+    for device, density in devices.items():
+        group = next((name for name, test in groups.items() if test(device)), "rest")
+        power[group] += float(numpy.trapezoid(density ** 2 * weight, frequency))
+    whole = float(numpy.trapezoid(total ** 2 * weight, frequency))
+    if not math.isclose(sum(power.values()), whole, rel_tol=0.02):
+        raise measure.MeasureError(f"the devices' noise sums to {sum(power.values()):.4g} V^2 against "
+                                   f"{whole:.4g} V^2 in all: the record does not hold every device")
+    return math.sqrt(whole), {name: math.sqrt(value) for name, value in power.items()}
+
+
+def noise_internal(folder):
+    """Noise that an internal refresh freezes across CF against CS, output-referred, and its shares."""
+    beta = float((folder / "noise_internal_beta.txt").read_text().split()[-1])
+    if not 0.5 < beta < 1.0:
+        raise measure.MeasureError(f"the read loop's feedback factor reads {beta}")
+    groups = {"filter_resistor": lambda name: FILTER_RESISTOR in name,
+              "vcm_resistor": lambda name: VCM_RESISTOR in name,
+              "bandgap": lambda name: BANDGAP in name}
+    whole, parts = shares(read_ascii_raw(folder / "noise_internal.raw"), INTERNAL_REFRESH, groups)
+    print(f"beta_read = {beta:.5f}")
+    for name, value in parts.items():
+        print(f"{name}_uv_rms = {value * 1e6 / beta:.3f}")
+    print(f"internal_sampled_uv_rms = {whole * 1e6 / beta:.3f}")
+
+
+BENCHES = {"droop": droop, "psrr": psrr, "startup": startup, "noise_internal": noise_internal}
 
 if __name__ == "__main__":
     try:

@@ -81,3 +81,65 @@ def trim(program, vref):
         if better != code:
             code, residual, reads = better, held_error_mv(program(better), vref), 3
     return TrimResult(code, ideal, in_range, error16, residual, step, reads)
+
+
+# INTERNAL MODE
+# The bandgap is trimmed first, from reads at BG_TRIM 32 and 16 with the charge trim at 16. The charge
+# trim then reads the part at the chosen bandgap code, as it does in the external mode, and a last read
+# at both codes verifies them.
+BG_NEUTRAL_CODE = 32
+BG_SECOND_CODE = 16
+BG_LAST_CODE = 63
+BG_STEP_MV = 1.0  # designed bandgap step at the 1.2 V tap, raising BG_TRIM raises the output
+
+
+@dataclasses.dataclass
+class InternalTrimResult:
+    bg_code: int
+    code: int
+    in_range: bool  # the charge code
+    error32_mv: float  # held error at BG_TRIM 32, charge code 16
+    bg_step_mv: float  # measured from the reads at 32 and 16
+    predicted_mv: float  # held error expected at the chosen bandgap code, charge code 16
+    bg_error_mv: float  # held error read at the chosen bandgap code, charge code 16
+    residual_mv: float  # verify read
+
+    def report(self):
+        lines = [f"bg_code = {self.bg_code}", f"code = {self.code}", f"error32_mv = {self.error32_mv:.4f}",
+                 f"bg_step_mv = {self.bg_step_mv:.4f}", f"predicted_mv = {self.predicted_mv:.4f}",
+                 f"bg_error_mv = {self.bg_error_mv:.4f}", f"residual_mv = {self.residual_mv:.4f}",
+                 f"out_of_range = {int(not self.in_range)}"]
+        if not self.in_range:
+            lines.append(f"* the charge trim needs a code beyond 0 to {LAST_CODE}; the part does not meet its trim")
+        return "\n".join(lines)
+
+
+def bg_step_mv(error32_mv, error16_mv):
+    step = (error32_mv - error16_mv) / (BG_NEUTRAL_CODE - BG_SECOND_CODE)
+    if abs(step / BG_STEP_MV - 1) > PLAUSIBLE_STEP_SHARE:
+        raise TrimError(f"the bandgap step reads {step:.4f} mV between BG_TRIM 16 and 32, against "
+                        f"{BG_STEP_MV:.4f} mV designed: the bandgap or the bench is broken")
+    return step
+
+
+def bg_code_for(error32_mv, step):
+    """Bandgap code that brings the held output nearest its target; a code off the trim range fails."""
+    ideal = BG_NEUTRAL_CODE - error32_mv / step
+    code = round(ideal)
+    if not 0 <= code <= BG_LAST_CODE:
+        raise TrimError(f"the bandgap needs BG_TRIM {ideal:.1f}, beyond 0 to {BG_LAST_CODE}: "
+                        f"{error32_mv:+.2f} mV at code 32 is more than the bandgap trim can take out")
+    return code
+
+
+def trim_internal(program, vref):
+    """program(bg_code, code) programs the part from its bandgap and returns its held output in volts."""
+    error32 = held_error_mv(program(BG_NEUTRAL_CODE, NEUTRAL_CODE), vref)
+    error16 = held_error_mv(program(BG_SECOND_CODE, NEUTRAL_CODE), vref)
+    bg_step = bg_step_mv(error32, error16)
+    bg_code = bg_code_for(error32, bg_step)
+    predicted = error32 + (bg_code - BG_NEUTRAL_CODE) * bg_step
+    bg_error = held_error_mv(program(bg_code, NEUTRAL_CODE), vref)
+    code, _, in_range = code_for(bg_error, step_mv(vref))
+    residual = held_error_mv(program(bg_code, code), vref)
+    return InternalTrimResult(bg_code, code, in_range, error32, bg_step, predicted, bg_error, residual)

@@ -52,38 +52,65 @@ def models(header):
     return "\n".join(kept)
 
 
-PHASES = ["bias_on", "buf_on", "samp", "guard", "tgt", "trim_apply", "read"]
+PHASES = ["bias_on", "buf_on", "samp", "guard", "tgt", "trim_apply", "read", "bg_on", "bg_fast", "internal"]
 STEP = 250e-9  # one sequencer clock between the moves of the hold edge
 CLOCK_LEAD = 2 * STEP  # a clock burst starts this long ahead of a pin edge and runs this long past the last act
 SAMPLING = 16e-6
+FIRST_SAMPLING = 32e-6  # the first refresh after reset starts from a cold output
 SETTLE = 4e-6
 WAKE_GUARD = 14 * STEP  # a wake's guards close 3.5 us after EN at the earliest, 1 us before READY
+# internal refresh: the bandgap's start-up, then the sampling with R_f shorted, then through R_f
+BG_START = 16e-6
+COARSE = 16e-6
+FIRST_COARSE = 160e-6
+FINE = 250e-6
 
 
-def refresh_phases(start):
-    """Phase levels of one refresh as the sequencer drives them: (time, level) lists from the rest state."""
-    hold = start + SAMPLING
-    return {
+def refresh_phases(start, internal=False, first=False):
+    """Phase levels of one refresh as the sequencer drives them: (time, level) lists from the rest state.
+
+    An internal refresh samples from the bandgap once it has started, and the first refresh after reset
+    samples longer in either mode.
+    """
+    if internal:
+        sample = start + BG_START
+        fine = sample + (FIRST_COARSE if first else COARSE)
+        hold = fine + FINE
+    else:
+        sample = start
+        hold = start + (FIRST_SAMPLING if first else SAMPLING)
+    phases = {
         "bias_on": [(0, 0), (start, 1)],
         "buf_on": [(0, 0), (start, 1)],
-        "samp": [(0, 0), (start, 1), (hold, 0)],
+        "samp": [(0, 0), (sample, 1), (hold, 0)],
         "guard": [(0, 0), (hold + STEP, 1)],
-        "trim_apply": [(0, 1), (start, 0), (hold + 2 * STEP, 1)],
-        "tgt": [(0, 0), (start, 1), (hold + 3 * STEP, 0)],
+        "trim_apply": [(0, 1), (sample, 0), (hold + 2 * STEP, 1)],
+        "tgt": [(0, 0), (sample, 1), (hold + 3 * STEP, 0)],
         "read": [(0, 0), (hold + 4 * STEP, 1)],
     }
+    if internal:
+        phases["bg_on"] = [(0, 0), (start, 1), (hold + 4 * STEP, 0)]
+        phases["bg_fast"] = [(0, 0), (start, 1), (fine, 0)]
+        phases["internal"] = [(0, 0), (start, 1)]
+    return phases
+
+
+def hold_edge(phases):
+    """Time at which samp opens."""
+    return phases["samp"][-1][0]
 
 
 def phase_sources(phases, logic_high):
-    """Bench sources for the seven phase inputs, which rig_phase.spice buffers into the macro."""
-    return [f"vph_{name} ph_{name} 0 " + pwl([(time, level * logic_high) for time, level in phases[name]]) for name in PHASES]
+    """Bench sources for the ten phase inputs, which rig_phase.spice buffers into the macro."""
+    return [f"vph_{name} ph_{name} 0 " + pwl([(time, level * logic_high) for time, level in phases.get(name, [(0, 0)])])
+            for name in PHASES]
 
 
 @dataclasses.dataclass
 class Stimulus:
     """Pin events of one run: (time, level) pairs after the first, which holds from time 0.
 
-    With phases the seven phase inputs come from bench sources and the sequencer is left out;
+    With phases the ten phase inputs come from bench sources and the sequencer is left out;
     otherwise the sequencer RTL runs from en, refresh and the clock bursts.
     """
 
@@ -95,6 +122,8 @@ class Stimulus:
     refresh: list = dataclasses.field(default_factory=list)
     clock: list = dataclasses.field(default_factory=list)  # (start, stop) of each clock burst
     reset_release: float = 1.5e-6  # supplies ramp up over the first microsecond
+    mode: int = 0  # the MODE pin, static
+    pins: bool = True  # False holds the VCM and VTGT pins at 0 V throughout, as in the internal mode
     extra: list = dataclasses.field(default_factory=list)  # bench lines of the run's own
 
 
@@ -126,7 +155,9 @@ def sequencer(stimulus, folder, logic_high):
     link = sim.cosim_link(folder)
     return [
         sim.project_text(sim.ROOT / "benches" / "javal_seq_cosim.spice").replace(str(sim.COSIM_MODEL), f"./{link.name}"),
-        "xseq DVDD CLK RST_N EN REFRESH READY bias_on buf_on samp guard tgt trim_apply read javal_seq_cosim",
+        "xseq DVDD CLK RST_N EN REFRESH MODE READY bias_on buf_on samp guard tgt trim_apply read bg_on bg_fast internal",
+        "+ javal_seq_cosim",
+        f"vmode MODE 0 {stimulus.mode * logic_high}",
         clock_source(stimulus.clock),
         "vrst RST_N 0 " + pwl([(0, 0), (stimulus.reset_release, logic_high)]),
         "ven EN 0 " + pwl([(0, 0)] + [(time, level * logic_high) for time, level in stimulus.en]),
@@ -139,7 +170,7 @@ def probe(vector):
     return vector if "(" in vector else f"v({vector})"
 
 
-def deck(name, stimulus, code, vectors, record, production=False, temp=None, cload="20p"):
+def deck(name, stimulus, code, vectors, record, production=False, temp=None, cload="20p", bg_code=32):
     """The deck of one run. production holds 27 C and nominal supplies whatever the corner; temp sets another temperature."""
     folder, header, netlist = sim.signoff_files()
     corner = dict(PRODUCTION if production else sim.corner_parameters())
@@ -155,14 +186,14 @@ def deck(name, stimulus, code, vectors, record, production=False, temp=None, clo
         f'.include "{netlist}"',
         f'.include "{os.path.expandvars(sim.STDCELLS)}"',
         f'.include "{sim.ROOT / "cells" / "javal.spice"}"',
-        f".param vdd={corner['vdd']} dvdd={corner['dvdd']} code={code} cload={cload}",
+        f".param vdd={corner['vdd']} dvdd={corner['dvdd']} code={code} bgcode={bg_code} cload={cload}",
         f".temp {corner['temp']}",
         "vavdd AVDD 0 PWL(0 0 1u {vdd})",
         "vdvdd DVDD 0 PWL(0 0 1u {dvdd})",
         sim.project_text(sim.ROOT / "benches" / "rig.spice"),
         *drive,
-        "vvcm vcm_src 0 " + ramps([(0, VCM)] + list(stimulus.vcm)),
-        "vvtgt vtgt_src 0 " + ramps([(0, VTGT)] + list(stimulus.vtgt)),
+        "vvcm vcm_src 0 " + (ramps([(0, VCM)] + list(stimulus.vcm)) if stimulus.pins else "0"),
+        "vvtgt vtgt_src 0 " + (ramps([(0, VTGT)] + list(stimulus.vtgt)) if stimulus.pins else "0"),
         *stimulus.extra,
         # The run starts from zero as the chip powers up: the operating point of the whole macro with its
         # floating storage nodes does not converge reliably, and the power-up is the real start anyway.

@@ -2,11 +2,13 @@
 
 from . import measure, procedure, rig, sim
 
-# The phases come from bench sources in the sequencer's order and spacing, so no clock runs.
+# The phases come from bench sources in the sequencer's order and spacing, so no clock runs. A part is
+# trimmed from its first refresh after reset, which samples longer.
 PROGRAM_START = 2e-6
-READ_FROM = PROGRAM_START + rig.SAMPLING + 4 * rig.STEP + rig.SETTLE
+PHASES = rig.refresh_phases(PROGRAM_START, first=True)
+READ_FROM = rig.hold_edge(PHASES) + 4 * rig.STEP + rig.SETTLE
 READ_TO = READ_FROM + 1e-6
-PROGRAM = rig.Stimulus(stop=READ_TO + 0.2e-6, phases=rig.refresh_phases(PROGRAM_START))
+PROGRAM = rig.Stimulus(stop=READ_TO + 0.2e-6, phases=PHASES)
 
 
 def held_output(code, production, name):

@@ -7,18 +7,20 @@ from . import measure, rig, sim
 VECTORS = ["VOUT", "EN", "READY"]
 SETTLE_BAND = 0.5e-3
 AFTER_READY = 0.5e-6
-WAKE = rig.clock_edge(50e-6) + 1e-9  # EN rises 1 ns after a clock edge
-SLEEP = 30e-6
+COLD = rig.FIRST_SAMPLING - rig.SAMPLING  # the first refresh after reset samples this much longer
+WAKE = rig.clock_edge(50e-6 + COLD) + 1e-9  # EN rises 1 ns after a clock edge
+SLEEP = 30e-6 + COLD
 STOP = WAKE + 14e-6
 
-# The clock runs through reset, the refresh from REFRESH at 3 us and the sleep from EN at 30 us, then
+# The clock runs through reset, the refresh from REFRESH at 3 us and the sleep from EN at 46 us, then
 # around the wake until READY, 4.75 us after EN at the latest.
 CLOCK = [(0, SLEEP + 5 * rig.STEP), (WAKE - rig.CLOCK_LEAD, WAKE + 5e-6 + rig.CLOCK_LEAD)]
 
 # output discharge while asleep, part of the testbench only
 DISCHARGE = [
     "xdischarge VOUT discharge 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u",
-    f"vdischarge discharge 0 PWL(0 0 32u 0 32.1u {{vdd}} {WAKE - 2e-6:.12g} {{vdd}} {WAKE - 1.9e-6:.12g} 0)",
+    f"vdischarge discharge 0 PWL(0 0 {SLEEP + 2e-6:.12g} 0 {SLEEP + 2.1e-6:.12g} {{vdd}} {WAKE - 2e-6:.12g} {{vdd}} "
+    f"{WAKE - 1.9e-6:.12g} 0)",
 ]
 
 

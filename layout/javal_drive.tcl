@@ -187,15 +187,12 @@ array unset rail
 load javal_drive
 snap internal
 
-set left 2.0
-set base 7.2
-set top [expr {$base + 23.4}]
-set detector [expr {$left + 12 * $cell_width + 0.4}]
-set right [expr {$detector + 18.3}]
-
 set port_order {AVDD AVSS DVDD bias_on buf_on samp guard tgt trim_apply read trim0 trim1 trim2 trim3 trim4
+    bg_on bg_fast internal bg_trim0 bg_trim1 bg_trim2 bg_trim3 bg_trim4 bg_trim5
     bias_on_h bias_on_hb buf_on_h buf_on_hb samp_h samp_hb guard_h guard_hb tgt_h tgt_hb
-    apply_h apply_hb read_h read_hb sel0_h sel0_hb sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb}
+    apply_h apply_hb read_h read_hb sel0_h sel0_hb sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb
+    bg_on_h bg_on_hb bg_fast_h bg_fast_hb internal_h internal_hb
+    bgt0_h bgt0_hb bgt1_h bgt1_hb bgt2_h bgt2_hb bgt3_h bgt3_hb bgt4_h bgt4_hb bgt5_h bgt5_hb}
 
 # channels in the order of the control outputs: input pin, stage nets, output stem
 set channels {
@@ -211,10 +208,26 @@ set channels {
     {trim2 sel2 sel2_b sel2_t}
     {trim3 sel3 sel3_b sel3_t}
     {trim4 sel4 sel4_b sel4_t}
+    {bg_on bg_on bg_on_b bg_on_t}
+    {bg_fast bg_fast bg_fast_b bg_fast_t}
+    {internal internal internal_b internal_t}
+    {bg_trim0 bgt0 bgt0_b bgt0_t}
+    {bg_trim1 bgt1 bgt1_b bgt1_t}
+    {bg_trim2 bgt2 bgt2_b bgt2_t}
+    {bg_trim3 bgt3 bgt3_b bgt3_t}
+    {bg_trim4 bgt4 bgt4_b bgt4_t}
+    {bg_trim5 bgt5 bgt5_b bgt5_t}
 }
 
+set left 2.0
+set base 7.2
+set top [expr {$base + 23.4}]
+set row_end [expr {$left + [llength $channels] * $cell_width}]
+set detector [expr {$row_end + 0.4}]
+set right [expr {$detector + 18.3}]
+
 # SHIFTER ROW
-for {set k 0} {$k < 12} {incr k} {
+for {set k 0} {$k < [llength $channels]} {incr k} {
     set x [expr {$left + $k * $cell_width}]
     box ${x}um ${base}um ${x}um ${base}um
     getcell javal_drive_shifter
@@ -318,7 +331,6 @@ fets SQ DT [expr {$base + $p_edge}] up [expr {$detector + 0.5}] {
     {mdet_op hv_pmos 0.5 0.4 AVDD dvdd_low dvdd_ok}
     {mdet_rp hv_pmos 1 0.4 AVDD dvdd_ok rest}
 }
-set row_end [expr {$left + 12 * $cell_width}]
 strip hvptap $row_end $right [expr {$base + $avss_y}]
 rect nwell $row_end [expr {$base + 17.2}] $right [expr {$base + 21.6}]
 strip hvntap $row_end [expr {$right - 0.8}] [expr {$base + $avdd_y}]

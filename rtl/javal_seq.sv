@@ -1,11 +1,14 @@
 // Phase sequencer of the JAVAL stored-charge reference.
-`timescale 1ns/1ps
+// A 100 ps precision: ngspice may step back by picoseconds behind the co-simulated sequencer, and Icarus's
+// shim flags only a step back of more than one tick.
+`timescale 1ns/100ps
 
 module javal_seq (
     input  logic CLK,
     input  logic RST_N,
     input  logic EN,
     input  logic REFRESH,
+    input  logic MODE,
     output logic bias_on,
     output logic buf_on,
     output logic samp,
@@ -13,20 +16,35 @@ module javal_seq (
     output logic tgt,
     output logic trim_apply,
     output logic read,
+    output logic bg_on,
+    output logic bg_fast,
+    output logic internal,
     output logic ready
 );
 
-    localparam int SAMPLE_CLOCKS = 64;  // 16 us at 4 MHz
-    localparam int SETTLE_CLOCKS = 16;  // 4 us
-    localparam int WAKE_CLOCKS   = 17;  // READY 4.5 to 4.75 us after the EN pin
-    localparam int GUARD_LEAD    = 4;   // guards close 1 us before READY
+    localparam int SAMPLE_CLOCKS   = 64;    // 16 us at 4 MHz
+    localparam int SETTLE_CLOCKS   = 16;    // 4 us
+    localparam int WAKE_CLOCKS     = 17;    // READY 4.5 to 4.75 us after the EN pin
+    localparam int GUARD_LEAD      = 4;     // guards close 1 us before READY
+    localparam int BG_START_CLOCKS = 64;    // 16 us for a bandgap start-up of 10 us
+    localparam int COARSE_CLOCKS   = 64;    // 16 us with R_f shorted
+    localparam int FIRST_COARSE_CLOCKS = 640;  // 160 us, the taps recharging CS, CF and the filter from 0 V
+    localparam int FINE_CLOCKS     = 1000;  // 250 us, about 3.4 time constants of R_f and CF with the tap
+
+    // FINE_CLOCKS keeps a later internal refresh within 300 us from bg_on to the hold edge. The first
+    // refresh after reset takes 426 us: its taps must recharge every capacitor from 0 V through their
+    // megaohm string, and a 32 us coarse part left the held output 4 to 12 mV off the tap.
+    localparam int COUNT_BITS = $clog2(BG_START_CLOCKS + 2 * SAMPLE_CLOCKS + FIRST_COARSE_CLOCKS + FINE_CLOCKS);
+
+    typedef logic [COUNT_BITS-1:0] count_t;
 
     typedef enum logic [2:0] {
         IDLE, START, SAMPLE, HOLD, SETTLE, WAKE, AWAKE, SLEEP
     } state_t;
 
     // SYNCHRONISERS
-    // Free running, so they are the only flops that toggle while the sequencer is idle.
+    // Free running, so they are the only flops that toggle while the sequencer is idle. MODE has no
+    // synchroniser because it is a static pin, read only on the clock edge that starts a refresh.
     logic en_meta, en_sync, refresh_meta, refresh_sync;
 
     always_ff @(posedge CLK or negedge RST_N)
@@ -44,10 +62,10 @@ module javal_seq (
 
     // CLOCK GATE
     state_t     state;
-    logic [6:0] count;
+    count_t     count;
     logic [1:0] pending;
-    logic       refresh_last, done;
-    logic       bias_hold, buf_hold, read_hold, ready_hold;
+    logic       refresh_last, done, first_refresh;
+    logic       bias_hold, buf_hold, read_hold, ready_hold, bandgap_hold, fast_hold;
     logic       refreshing, refresh_edge, refresh_due, clock_enable, gated_clock;
 
     assign refreshing   = (state == START) || (state == SAMPLE) || (state == HOLD) || (state == SETTLE);
@@ -65,22 +83,39 @@ module javal_seq (
 
     javal_clock_gate clock_gate (.CLK(CLK), .enable(clock_enable), .gated_clock(gated_clock));
 
+    // PHASE LENGTHS
+    // The first refresh after reset starts from a discharged output, so it samples twice as long
+    // in the external mode and doubles the coarse part in the internal one.
+    count_t start_last, coarse_last, sample_last;
+
+    assign start_last  = internal ? count_t'(BG_START_CLOCKS - 1) : count_t'(1);
+    assign coarse_last = first_refresh ? count_t'(FIRST_COARSE_CLOCKS - 1) : count_t'(COARSE_CLOCKS - 1);
+    assign sample_last = internal ?
+                             (first_refresh ? count_t'(FIRST_COARSE_CLOCKS + FINE_CLOCKS - 1)
+                                            : count_t'(COARSE_CLOCKS + FINE_CLOCKS - 1)) :
+                             (first_refresh ? count_t'(2 * SAMPLE_CLOCKS - 1)
+                                            : count_t'(SAMPLE_CLOCKS - 1));
+
     // PHASE CONTROL
     always_ff @(posedge gated_clock or negedge RST_N)
         if (!RST_N) begin
-            state        <= IDLE;
-            count        <= '0;
-            pending      <= '0;
-            refresh_last <= 1'b0;
-            done         <= 1'b0;
-            bias_hold    <= 1'b0;
-            buf_hold     <= 1'b0;
-            read_hold    <= 1'b0;
-            ready_hold   <= 1'b0;
-            samp         <= 1'b0;
-            guard        <= 1'b0;
-            tgt          <= 1'b0;
-            trim_apply   <= 1'b1;
+            state         <= IDLE;
+            count         <= '0;
+            pending       <= '0;
+            refresh_last  <= 1'b0;
+            done          <= 1'b0;
+            first_refresh <= 1'b1;
+            internal      <= 1'b0;
+            bias_hold     <= 1'b0;
+            buf_hold      <= 1'b0;
+            read_hold     <= 1'b0;
+            ready_hold    <= 1'b0;
+            bandgap_hold  <= 1'b0;
+            fast_hold     <= 1'b0;
+            samp          <= 1'b0;
+            guard         <= 1'b0;
+            tgt           <= 1'b0;
+            trim_apply    <= 1'b1;
         end else begin
             refresh_last <= refresh_sync;
 
@@ -93,78 +128,90 @@ module javal_seq (
                 pending <= pending - 2'd1;
 
             if (refresh_due) begin
-                state      <= START;
-                count      <= '0;
-                bias_hold  <= 1'b1;
-                buf_hold   <= 1'b1;
-                guard      <= 1'b0;
-                ready_hold <= 1'b0;
+                state        <= START;
+                count        <= '0;
+                internal     <= MODE;
+                bias_hold    <= 1'b1;
+                buf_hold     <= 1'b1;
+                bandgap_hold <= MODE;
+                fast_hold    <= MODE;
+                guard        <= 1'b0;
+                ready_hold   <= 1'b0;
             end else if (refreshing && !en_sync) begin
-                state      <= IDLE;
-                done       <= 1'b0;
-                bias_hold  <= 1'b0;
-                buf_hold   <= 1'b0;
-                read_hold  <= 1'b0;
-                ready_hold <= 1'b0;
-                samp       <= 1'b0;
-                guard      <= 1'b0;
-                tgt        <= 1'b0;
-                trim_apply <= 1'b1;
+                state        <= IDLE;
+                done         <= 1'b0;
+                bias_hold    <= 1'b0;
+                buf_hold     <= 1'b0;
+                read_hold    <= 1'b0;
+                ready_hold   <= 1'b0;
+                bandgap_hold <= 1'b0;
+                fast_hold    <= 1'b0;
+                samp         <= 1'b0;
+                guard        <= 1'b0;
+                tgt          <= 1'b0;
+                trim_apply   <= 1'b1;
             end else begin
                 case (state)
                     IDLE:
                         if (en_sync && done) begin
                             state     <= WAKE;
-                            count     <= 7'd1;
+                            count     <= count_t'(1);
                             bias_hold <= 1'b1;
                             buf_hold  <= 1'b1;
                             read_hold <= 1'b1;
                         end
 
                     // The enables are held before done falls, so bias_on and buf_on cannot glitch,
-                    // and S_read opens a clock before S_s and S_tgt close.
-                    START:
-                        if (count == 7'd0) begin
-                            count     <= 7'd1;
-                            done      <= 1'b0;
-                            read_hold <= 1'b0;
-                        end else begin
+                    // and S_read opens a clock before S_s and S_tgt close. In the internal mode the
+                    // bandgap's start-up is counted here.
+                    START: begin
+                        done      <= 1'b0;
+                        read_hold <= 1'b0;
+                        if (count == start_last) begin
                             state      <= SAMPLE;
                             count      <= '0;
                             samp       <= 1'b1;
                             tgt        <= 1'b1;
                             trim_apply <= 1'b0;
-                        end
+                        end else
+                            count <= count + count_t'(1);
+                    end
 
-                    SAMPLE:
-                        if (count == 7'(SAMPLE_CLOCKS - 1)) begin
+                    // Coarse, then fine
+                    SAMPLE: begin
+                        count <= count + count_t'(1);
+                        if (count == coarse_last)
+                            fast_hold <= 1'b0;
+                        if (count == sample_last) begin
                             state <= HOLD;
                             count <= '0;
                             samp  <= 1'b0;
-                        end else
-                            count <= count + 7'd1;
+                        end
+                    end
 
                     HOLD: begin
-                        count <= count + 7'd1;
+                        count <= count + count_t'(1);
                         case (count[1:0])
                             2'd0: guard      <= 1'b1;
                             2'd1: trim_apply <= 1'b1;
                             2'd2: tgt        <= 1'b0;
                             2'd3: begin
-                                state     <= SETTLE;
-                                count     <= '0;
-                                read_hold <= 1'b1;
+                                state        <= SETTLE;
+                                count        <= '0;
+                                read_hold    <= 1'b1;
+                                bandgap_hold <= 1'b0;
                             end
                         endcase
                     end
 
                     SETTLE:
-                        if (count == 7'(SETTLE_CLOCKS - 1)) begin
-                            state      <= AWAKE;
-                            done       <= 1'b1;
-                            ready_hold <= 1'b1;
+                        if (count == count_t'(SETTLE_CLOCKS - 1)) begin
+                            state         <= AWAKE;
+                            done          <= 1'b1;
+                            first_refresh <= 1'b0;
+                            ready_hold    <= 1'b1;
                         end else
-                            count <= count + 7'd1;
+                            count <= count + count_t'(1);
 
                     // The guards close once the guard follower has settled, early enough that the
                     // kick their closing gives an unloaded VOUT has died out before READY. EN falling
@@ -173,12 +220,12 @@ module javal_seq (
                         if (!en_sync) begin
                             state <= SLEEP;
                             guard <= 1'b0;
-                        end else if (count == 7'(WAKE_CLOCKS - 1)) begin
+                        end else if (count == count_t'(WAKE_CLOCKS - 1)) begin
                             state      <= AWAKE;
                             ready_hold <= 1'b1;
                         end else begin
-                            count <= count + 7'd1;
-                            if (count == 7'(WAKE_CLOCKS - 1 - GUARD_LEAD))
+                            count <= count + count_t'(1);
+                            if (count == count_t'(WAKE_CLOCKS - 1 - GUARD_LEAD))
                                 guard <= 1'b1;
                         end
 
@@ -207,6 +254,11 @@ module javal_seq (
     assign buf_on  = (EN && done) || buf_hold;
     assign read    = (EN && done) || read_hold;
     assign ready   = EN && ready_hold;
+
+    // The bandgap follows the EN pin, so an abort turns it off before the clocked abort moves
+    // any switch.
+    assign bg_on   = EN && bandgap_hold;
+    assign bg_fast = EN && fast_hold;
 
 endmodule
 

@@ -92,7 +92,7 @@ def test_wake_clock_runs_wherever_the_sequencer_acts():
 
 def test_cycle_clock_is_held_low_through_the_sleeps():
     stimulus, wakes = cycle.schedule()
-    held = sum(last - first for first, last in stimulus.clock)
-    assert held < 70e-6
+    clocked = sum(last - first for first, last in stimulus.clock)
+    assert clocked < 70e-6 + cycle.COLD
     for wake in wakes:
         assert not any(first < wake - cycle.SLEEP / 2 < last for first, last in stimulus.clock)

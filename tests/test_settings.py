@@ -58,7 +58,8 @@ def test_command_benches_step_at_most_the_largest_step(signoff_run):
     assert largest_step(lines[0]) == pytest.approx(rig.LARGEST_STEP)
 
 
-BLOCKS = ["javal_core", "javal_buffer", "javal_bias", "javal_drive"]
+BLOCKS = ["javal_core", "javal_buffer", "javal_bias", "javal_drive"]  # drawn
+UNDRAWN = ["javal_bandgap"]
 
 
 @pytest.mark.parametrize("config", ["javal.toml", "javal_core.toml"])
@@ -66,7 +67,9 @@ def test_both_configurations_integrate_alike(config):
     settings = tomllib.loads((ROOT / "signoff" / config).read_text())
     assert "method=gear" in settings["spice"]["options"].split()
     cells = {cell["name"]: cell for cell in settings.get("cell", [])}
-    assert set(settings["library"]["cells"]) == set(BLOCKS)
+    assert set(settings["library"]["cells"]) == set(BLOCKS + UNDRAWN)
+    for block in UNDRAWN:
+        assert cells[block]["layout"] == ""
     for block in BLOCKS:
         key = block.removeprefix("javal_") + "_netlist"
         assert cells[block]["extracted"] == f"${key}"

@@ -17,7 +17,8 @@ refreshes, holds a trimmed 1.2 V through 1 ms of sleep and is valid again 5 us a
  javal_seq (1.2 V) ─→ javal_drive (level shifters, gate drivers) ─→ switches, javal_bias, javal_buffer
 ```
 
-A refresh samples for 16 us with the buffer closed on fb through S_b, then the hold edge opens S_s and
+A refresh samples for 16 us (32 us on the first after reset, which starts from a cold output) with the
+buffer closed on fb through S_b, then the hold edge opens S_s and
 S_b, closes the guards, moves the trim plates, opens S_tgt and closes S_read, one 250 ns clock apart.
 In sleep the bias, buffer and guard follower are off and VCM and VTGT may be removed. On wake the enables
 and S_read follow EN through gates, the guards close 3.5 to 3.75 us after EN, once the follower has
@@ -26,17 +27,51 @@ died out. Going to sleep, the guards open once EN has passed the synchroniser, a
 enables one clock later, so the buffer never runs with its loop open. EN falling in a wake after the
 guards have closed takes the same order.
 
+## Refresh from the on-chip bandgap
+
+With MODE at 1 a refresh takes VTGT and VCM from javal_bandgap inside the macro, so the pins may be left
+open and no precise source outside the macro has to stay alive. The bandgap runs only for the refresh.
+REFRESH raises bg_on and bg_fast, the sequencer counts the bandgap's start-up (16 us), samples with R_f
+shorted (16 us, 160 us on the first refresh after reset) and then through R_f (250 us), and bg_on falls
+one clock after S_tgt opens. A later refresh takes 282 us from bg_on to the hold edge. What the bandgap
+gives at that moment, its drift and its noise, is held with the rest of the reference until the next
+refresh. MODE is read at the start of each refresh. The internal mode gives 1.2 V only.
+
+```
+ VTGT pin ──[S_xt]────────────────────────┐
+                                          ├── vtgt_sel ── core VTGT ── [S_tgt] ── cfb
+ 1.2 V tap ─[S_hold]─[R_f ∥ S_fast]─ ft ─[S_it]─┘      4 pF on ft
+ VCM pin ───[S_xc]────────────────────────┐
+                                          ├── vcm_sel ─── core VCM ─── [S_s] ──── fs
+ 1.6 V tap ──[R_v]────────────────────[S_ic]─┘
+```
+
+javal_bandgap is a current-mode (Banba) core on two pnpMPA emitters in a 1:8 ratio, an NMOS-input
+amplifier and rppd resistors, whose summed current feeds one string with the 1.2 V and 1.6 V taps. Its
+start-up lets go only once the emitter node is past diode turn-on, so an amplifier offset of either sign
+cannot hold the core in its dead state. BG_TRIM[5:0] trims R0, the PTAT share, in steps of 0.98 mV at
+the tap; 32 is no correction. The production procedure trims BG_TRIM from reads at codes 32 and 16, then
+the charge trim at the chosen bandgap code, then verifies, all at 27 C and nominal supplies.
+
+| Port | Dir | Domain | Function |
+|---|---|---|---|
+| MODE | in | DVDD | 0 refreshes from the VTGT and VCM pins, 1 from the bandgap, read at each refresh |
+| BG_TRIM[5:0] | in | DVDD | static bandgap trim, 32 is no correction |
+
+javal_bandgap is a schematic: it is drawn in a later step, and signoff/pending lists its layout.
+
 ## Results
 
-All four analog blocks (core, buffer, bias and drive) are drawn in Magic, and every testbench simulates
-their extractions as `javal/extracted.py` gives them (below), with gear integration and a largest time
-step of 0.25 us in every transient. The kit's phase buffers in the deck testbenches are simulated from
-the kit's own layout, extracted, so signoff judges every row on layout. The figures below come from
-`.ci/run` in a clean clone of commit bb15ea2; the worst value over the loads is given where a row sweeps
-them. Every row of the specification is met at every corner. Of the project's own
-rows, the sampled noise misses at fast_hot and stands in signoff/pending, beside two hazards of the
-sampling Miller pair and the model's small margin at fast_hot. doc/datasheet.rst gives the same table with the limits' wording, the model beside
-the transistors, the error budget and the plots.
+The core, buffer, bias and drive are drawn in Magic, and every testbench simulates their extractions as
+`javal/extracted.py` gives them, with gear integration and a largest time step of 0.25 us in every
+transient. javal_bandgap is a schematic, so every row of the macro is judged on its schematic for now
+("met on the schematic"). The table below is the external mode as the CI of commit bb15ea2 read it,
+before the bandgap, the nine new shifters and the longer first refresh were added; the CI run of this
+landing prints the rows again, and the figures that the new parts moved are given after the table. Every
+row of the specification is met at every corner. Of the project's own rows, the sampled noise misses at
+fast_hot and stands in signoff/pending, beside the sampling Miller pair's undershoot, the model's small
+margin at fast_hot and the rows of the internal mode listed below. doc/datasheet.rst gives the same table
+with the limits' wording, the model beside the transistors, the error budget and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
@@ -72,6 +107,40 @@ the transistors, the error budget and the plots.
 | hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.118 ns |  |  | flow |
 | routing and DRC violations | 0 | 0 |  |  | flow |
 
+The new parts moved the external mode's figures at tt as follows (testbenches run at tt on the tree of
+this landing with `signoff sim`, outside CI): the cycle error reads 0.079 mV (0.0348 before), the wake
+kick 14.93 mV (14.9), the active current 18.55 uA (18.5) and the sleep current at 70 C 0.70 nA (0.51),
+with the shifted controls all off without DVDD and the bias start 0.42 us. The cycle error moved with the
+first refresh, which now samples 32 us, and the sleep current with the nine new shifters and the bandgap.
+
+The internal mode's rows are the project's own. Figures marked `make internal` come from that target
+(doc/internal.rst); the others from `signoff sim` at each corner on the tree of this landing.
+
+| Row, internal mode | Limit | tt | slow_cold | fast_hot | Testbench |
+|---|---|---|---|---|---|
+| held error after both trims at 27 C | 2 mV (1 mV stretch) | 0.098 mV | 0.681 mV | 0.986 mV | trim_internal |
+| the same at 0 and 70 C | 2 mV | 0.419 and 0.519 mV |  |  | trim_internal, `make internal` |
+| the same on 10 mismatch samples | 2 mV | 4 of 10 ran, 0.042 to 0.115 mV |  |  | trim_internal, `make internal` |
+| cycle from the bandgap, 1 ms asleep, against the tap | 1.5 mV | 0.275 mV | 0.158 mV | 0.457 mV | cycle_internal, `make internal` |
+| bandgap start-up to 1 mV | 10 us | 8.65 us | 9.46 us | 9.10 us | bandgap |
+| the same on 10 mismatch samples | 10 us | 8.62 to 8.95 us |  |  | bandgap |
+| bandgap loop phase margin | 55 deg | 63.6 deg | 61.7 deg | 66.6 deg | bandgap |
+| bandgap current while on | 3.5 uA | 3.28 uA |  |  | bandgap |
+| current refreshing, both rails (missed) | 20 uA | 26.3 uA |  |  | supply_internal |
+| average at a 10 ms refresh interval (missed) | 1 uA | 1.19 uA |  |  | supply_internal |
+| sampled noise from the bandgap, from .noise (missed) | 100 uV rms | 128.0 uV rms | not measured | 146.8 uV rms | noise_internal |
+| output drift from DC leakage at 70 C | 0.01 mV/ms | 0.00039 mV/ms | 0.00026 mV/ms | 0.0030 mV/ms | leakage |
+
+At slow_cold the noise testbench's operating point with the bandgap on fails, and the row is not
+measured there. The bandgap's 1.2 V tap reads 1.1999, 1.1968 and 1.2015 V at code 32 and moves by 0.37, 0.58 and 0.55 mV
+over 0 to 70 C. Its spot noise is 1.27, 0.61 and 0.40 uV/rtHz at 1, 10 and 100 kHz at tt, twice its
+budget at 1 kHz, and that sets the internal mode's sampled noise. On the ten mismatch samples the
+untrimmed tap spreads by 9.2 mV rms and, once trimmed at 27 C, moves by 0.59 to 4.0 mV over 0 to 70 C,
+because the amplifier's offset (about 0.4 mV rms) leaves drift behind the trim. Six of the ten samples
+stopped with "timestep too small" as S_hold closed on the empty filter in the first refresh (signoff/pending).
+One refresh from the bandgap takes 7.3 nC, and the macro draws 26.3 uA while it refreshes: 3.3 uA in
+the bandgap and 3.7 uA in the sequencer, whose clock runs through the 282 us.
+
 At the typical corner the macro draws 18.5 uA awake and 0.51 nA from AVDD asleep at 70 C. It wakes to
 within 0.5 mV in 2.15 us into 20 pF, and its held error after trim is 0.0344 mV. Unloaded, the wake
 ends with the kick of the guards at 3.78 us, and READY follows a microsecond later.
@@ -106,126 +175,25 @@ At fast_hot the model's margin to its 15% row is small. The transistor wake ther
 when the buffer was drawn, and the model's terms did not follow (Schematic against drawn blocks, below).
 The cause is not traced, and the row stands in signoff/pending.
 
-The sequencer went through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, flow/run_flow.sh). It
-holds 288 cells in 3487.3 um2 with its clock gate kept as one sg13g2_lgcp_1. Setup slack is 148.58 ns at
-the slow corner and 149.26 ns at the fast one, and hold slack 0.353 and 0.118 ns, with a 5% derate at a
-250 ns clock. The route has no DRC, antenna or overflow violation.
+The sequencer went through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, flow/run_flow.sh, run on
+the tree of this landing outside CI). With the internal refresh it holds 371 cells in 4550.5 um2, its clock
+gate kept as one sg13g2_lgcp_1. Setup slack is 148.49 ns at the slow corner and 149.22 ns at the fast one,
+and hold slack 0.342 and 0.105 ns, with a 5% derate at a 250 ns clock. The route has no DRC, antenna or
+overflow violation.
 
 Stretch rows are printed by `signoff run` and gate nothing. The figures not met and the parts that are
 not finished are listed in `signoff/pending` with their reasons.
 
-### Held charge in simulation
+### Held charge and drawn blocks
 
-Magic extracts the trim array as 47 separate 2 um cap_cmim units on t, and each kit cap_cmim is a
-55 mOhm resistor in series with its plate. On that netlist ngspice does not keep the charge of a
-floating node: in a hold at slow_cold and 0 C, where nothing leaks measurably, t ramped 6.9 mV/ms and the
-output 0.079 mV/ms, and the ramp moved with the integration method and the largest step but not with
-abstol, chgtol or reltol. `make netlists` therefore writes the netlists that the testbenches simulate
-(`javal/extracted.py`, given to signoff through the `extracted` key): the parallel units merged per plate
-into one instance with m, every MOS with pre_layout = 1 because the kit's Magic rules add no
-gate-to-diffusion capacitance, and the guard dummy's junctions computed from its drawn diffusion. Every
-transient runs gear integration with a largest step of 0.25 us (`tests/test_settings.py` holds the decks
-and command benches to it).
+Every held figure is read on the netlists that `make netlists` writes (cap_cmim units merged per plate,
+full gate overlap) with gear integration and a largest step of 0.25 us, because ngspice does not keep
+the charge of a floating node on Magic's raw extraction. The hold row at 0 C (hold_drift) bounds the
+simulation's own charge error, and the leakage testbench reads the models' leakage at DC and the drift
+that it alone gives (0.0003 to 0.0030 mV/ms at 70 C). doc/failures.rst (Held charge in simulation) tells
+how the netlists and options were chosen, and doc/design_review.rst (Schematic against drawn blocks)
+gives each figure before and after the buffer, bias and drive were drawn.
 
-The hold row at 0 C (hold_drift) checks the result: at 0 C the leakage is too small to move the output,
-so what remains is the simulation's own error, which every held figure carries too. At slow_cold and
-0 C, in the 1.1 ms sleeps with VOUT floating and pulled to AVSS (droop testbench, extracted core):
-
-| Drift, floating / pulled | Before: 47 units, 1 us largest step | CI of 59780ce |
-|---|---|---|
-| output (droop measure) | −0.079 / −0.062 mV/ms | +0.0017 / +0.0039 mV/ms |
-| t | +6.94 / +5.52 mV/ms | +0.25 / +0.22 mV/ms |
-| fs | +0.015 / +0.010 mV/ms | +0.023 / +0.019 mV/ms |
-| fb | +2.38 / +1.98 mV/ms | +0.61 / +0.66 mV/ms |
-| ms, mb, mt | −0.001, +0.004, +0.003 / −0.008, +0.005, +0.004 mV/ms | −0.009, −0.007, 0.000 / −0.003, −0.011, 0.000 mV/ms |
-
-- The output's drift at 0 C was 0.002 to 0.009 mV/ms at the three corners (CI of 59780ce), and it moved
-  by a few thousandths of a mV/ms between largest steps of 0.1, 0.25, 0.3 and 1 us. With all blocks
-  drawn it reads 0.0005 to 0.0064 mV/ms (CI of bb15ea2). That is the floor under every droop figure, so
-  the droop at tt and slow_cold (0.0070 and 0.0041 mV/ms at 70 C) cannot be told from zero. At fast_hot
-  the pulled sleep reads 0.0152 mV/ms, above the floor.
-- t still moves with the step (−0.57 to +0.49 mV/ms between the runs), so its drift is partly the
-  integration's. Cc passes about 1.2% of it to the output, within the floor above.
-- fs rises about 0.02 mV/ms at every corner and did not move with the step, the method or gmin. Its
-  cause is not settled: the droop figures are not yet read beside the models' leakage at DC (an
-  operating point with the held nodes pinned at their sleep levels), which stands in signoff/pending, so
-  this drift is not taken as leakage. fb follows the floating cfb, which S_read and S_tgt really leak,
-  and is not bounded.
-- The middle nodes ms, mb and mt move by at most 0.011 mV/ms at slow_cold and 0 C, and by at most
-  0.006 mV/ms at tt (droop measure on the droop records of the CI run; the guards hold them by design,
-  and at 70 C the outer devices' leakage moves them by up to 3.8 mV/ms at fast_hot).
-- The schematic's 0.003 mV/ms was not this effect: its trim units are single instances with m.
-
-The PSRR measure fitted its tone over one period with nothing removed, so the same ramp read as ripple.
-It now fits the level, a ramp and the window's harmonics up to the eighth of the tone in one solve.
-Droop at 70 C, PSRR at 1 kHz and the error at code 16 before and after both changes. Before is the CI
-run of 455bc83 for droop and PSRR, and the trim testbench at be77a0a (run outside CI) for the error at
-code 16; after is the CI run of 59780ce. The two middle columns come from psrr runs outside CI: the
-landed netlist and step read with the mended measure, and the merged netlist at 0.25 us (before the
-overlap and VG changes) read with the old one.
-
-| Figure | Corner | Before | Mended PSRR measure on the 47 units, 1 us | Merged netlist, old measure | After |
-|---|---|---|---|---|---|
-| droop at 70 C | tt | 0.029 mV/ms | | | 0.0076 mV/ms |
-| | slow_cold | 0.076 mV/ms | | | 0.0040 mV/ms |
-| | fast_hot | 0.047 mV/ms | | | 0.0140 mV/ms |
-| PSRR at 1 kHz | tt | 63.7 dB | 63.6 dB | 64.0 dB | 63.5 dB |
-| | slow_cold | 51.4 dB | 62.3 dB | 62.4 dB | 62.3 dB |
-| | fast_hot | 53.1 dB | 61.7 dB | 61.3 dB | 61.0 dB |
-| error at code 16 | tt | −0.0075 mV | | | −0.0135 mV |
-| | slow_cold | +0.0125 mV | | | +0.0096 mV |
-| | fast_hot | −0.0133 mV | | | −0.0222 mV |
-
-The error at code 16 moves by up to 9 uV: the switches' full gate overlap adds about 5 uV to each hold
-step, and VG's channel line, moved away from samp_h (17.45 to 0.08 fF), changes the kick that the
-middle nodes take at the hold edge. The trim takes both out.
-
-### Schematic against drawn blocks
-
-Each figure at the three corners with javal_buffer, javal_bias and javal_drive as schematics and the
-core extracted (CI of f02b0a0), beside the same testbenches with all four blocks extracted (CI of
-bb15ea2). Where a row moved by more than a tenth of its margin, the cause was found by running the
-testbench again with one block back on its schematic (build/check configurations with that block's
-layout key emptied, `signoff sim ... --corner CORNER`, outside CI).
-
-| Figure | Corner | Schematic blocks | Drawn blocks |
-|---|---|---|---|
-| wake kick | tt | 3.9 mV | 14.9 mV |
-| | slow_cold | 6.3 mV | 21.7 mV |
-| | fast_hot | 27.5 mV | 28.4 mV |
-| wake into 20 pF | tt | 2.26 us | 2.15 us |
-| | slow_cold | 3.07 us | 3.04 us |
-| | fast_hot | 1.68 us | 1.52 us |
-| phase margin, worst load | tt | 66.8 deg | 68.0 deg |
-| | slow_cold | 67.1 deg | 68.9 deg |
-| | fast_hot | 65.9 deg | 66.2 deg |
-| PSRR at 1 kHz | tt | 63.5 dB | 62.9 dB |
-| | slow_cold | 62.2 dB | 61.7 dB |
-| | fast_hot | 61.0 dB | 60.8 dB |
-| active current, both rails | tt | 16.2 uA | 18.5 uA |
-| model wake against transistors | fast_hot | 4.8% | 13.6% |
-| hold drift at 0 C | tt | 0.0090 mV/ms | 0.0064 mV/ms |
-
-- The active current rose by 2.4 uA, all of it in the buffer's output stage. The class-AB control pair
-  mabp and mabn is drawn as two 1 um halves, in common centroid with its 1 um replicas, where the
-  schematic had one 2 um device. Through the narrow-width effect that sets 2.4 uA more quiescent
-  current. The schematic written with the drawn halves draws 18.52 uA, and with javal_bias or
-  javal_drive back on their schematics the macro still draws 18.54 uA (supply, tt). The schematic now
-  holds the drawn halves, so both views agree.
-- The same halves make the wake into 20 pF faster (1.44 us at fast_hot on the schematic with the
-  halves) and raise the phase margin at 50 pF (72.0 deg at slow_cold), and the extraction's wiring takes
-  part of both back. The model's wake terms moved by less than 0.03 us, apart from the split between
-  its bias and hold-off terms, so its error against the transistors rose to 13.6% at fast_hot, inside
-  the 15% row. On the schematic with the halves it is 19.1%. The cause is not traced, and the row stands
-  in signoff/pending as an open risk.
-- The wake kick rose at tt and slow_cold through the buffer's extraction: the schematic with the drawn
-  halves reads 5.2 and 5.9 mV there. gp and gn carry 116 and 132 fF of wiring. xcgn was retuned over
-  six, eight and ten units at the three corners, and eight units, its schematic value, still give the
-  lowest worst case (design review D3). The worst kick over the corners moved from 27.5 to 28.4 mV.
-- The hold drift at 0 C is the simulation's own floor, and it moves by thousandths of a mV/ms with any
-  change of the netlist, as it did with the largest step (Held charge in simulation, above).
-- Every other row moved by less than a tenth of its margin. The bias start doubled (0.22 to 0.42 us at
-  tt) with the wiring on nb and pb, and stays far inside its 5 us row.
 ## Planted faults
 
 Each is a patch in tests/faults/ that signoff applies to a copy of the project, as a [[fault]] entry, and
@@ -256,17 +224,19 @@ gives it. Its droop row is judged on layout, 0.0041 to 0.0152 mV/ms at 70 C (CI 
 
 ![the four blocks](doc/layout.png)
 
-Areas and the extracted wiring capacitance are signoff's figures from the CI run of bb15ea2.
+Areas and the extracted wiring capacitance are signoff's figures from the CI run of bb15ea2, and for the
+drive with its nine new shifters from `signoff run` with only drc, lvs and pex on the tree of this landing.
 
 | Block | Size | Area (area_um2) | Budget | Wiring (wiring_fF) |
 |---|---|---|---|---|
 | javal_core | 246 um × 175 um | 43,134 um2 | 43,134 um2 (drawn first) | 1136 fF |
 | javal_buffer | 160 um × 191 um | 30,580 um2 | 35,000 um2 | 1184 fF |
 | javal_bias | 108 um × 38 um | 4,096 um2 | 5,000 um2 | 276 fF |
-| javal_drive | 194 um × 31 um | 5,929 um2 | 8,000 um2 | 726 fF |
+| javal_drive | 323 um × 31 um | 9,895 um2 | 10,500 um2 (twenty-one shifters) | 1227 fF |
 
-With the sequencer's 3,487 um2 from the stock flow the blocks add up to 87,226 um2, which leaves about
-33,000 um2 of the 0.12 mm2 planned for the macro to the spacing and wiring between them. That wiring is
+With the sequencer's 4,551 um2 from the stock flow the drawn blocks add up to 92,256 um2. javal_bandgap,
+not drawn, is budgeted at 25,000 um2, so the 0.12 mm2 planned for the macro leaves little to the spacing
+and wiring between the blocks. That wiring is
 not drawn, and no testbench carries it.
 
 The core:
@@ -313,10 +283,11 @@ the 680 um resistor is a 48-finger meander from the kit's snake generator, extra
 680.08 um. The generator leaves the far end's poly out, so the script paints it in the generated cell
 (doc/failures.rst).
 
-The drive is one shifter cell, drawn once and placed twelve times in a row in the order of the core's
-control lines, which leave on Metal4 at the top edge. The thin-oxide input stages on DVDD form their own
-row below, clear of the thick-oxide marker, and the DVDD detector sits at the row's end. Each control
-output carries 4.8 to 6.2 fF of wiring, against the 20 fF that the schematic estimated, and the
+The drive is one shifter cell, drawn once and placed twenty-one times in a row, the twelve of the core's
+control lines followed by bg_on, bg_fast, the mode select and the six BG_TRIM bits, whose outputs leave
+on Metal4 at the top edge. The thin-oxide input stages on DVDD form their own
+row below, clear of the thick-oxide marker, and the DVDD detector sits at the row's end. Each of the twelve
+core control outputs carried 4.8 to 6.2 fF of wiring (CI of bb15ea2), against the 20 fF that the schematic estimated, and the
 estimates are gone from cells/javal_drive.spice.
 
 ## Integration
@@ -346,7 +317,8 @@ and their netlists for the testbenches (`make netlists`).
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, printing slack, violations, area and cells |
 | `make records` | the model testbench at the three corners, then 1000 duty cycles a corner into doc/records.rst |
 | `make plots` | the testbenches behind the datasheet's plots, then doc/plots.py |
-| `make corners` | crossed corners and the VREF range into doc/corners.rst |
+| `make corners` | crossed corners, with the whole cycle at each, and the VREF range into doc/corners.rst |
+| `make internal` | the whole internal cycle at the three corners, the internal held error at 0 and 70 C and on the mismatch draw, into doc/internal.rst |
 | `make layout_png` | doc/layout.png, the four blocks side by side, from their GDS |
 | `make logic_gates` | the sequencer testbench on the synthesised gate netlist |
 | `make cost` | CPU minutes by testbench and planted fault of the last `signoff run` on both configurations |
@@ -413,63 +385,19 @@ buffer), and the deck testbenches now also simulate the kit's phase buffers from
 How the cost splits between the two was not measured. The run on 2 cores was not repeated. At the 2-core
 run's ratio of wall to CPU time it would take 60 to 82 minutes of the 120.
 
-From 06043a0 to a7ccbe4 every row, corner, mismatch sample and planted fault still ran, and no limit or
-gate changed. Three changes made the difference:
-
-- **The clock.** A 4 MHz clock in the kit's cells cost about 60 accepted and 20 rejected time points a
-  clock, more than half of every wake, cycle and model run, and a wake run took 4.5 minutes. The clock
-  ran from PULSE sources delayed to each burst, and a PULSE delayed by tens of microseconds loses the
-  breakpoints at the ends of its edges after its first pulse, so only the fast edges of the kit's buffer
-  on CLK kept the step control on the clock. The clock is now one PWL source with every corner of every
-  edge, and it drives the sequencer's bridge directly: CLK reaches nothing but the RTL in Icarus, so that
-  buffer loaded no circuit of the macro. A clock now costs about 30 time points (doc/failures.rst).
-- **The clock runs only where the sequencer acts**: through a refresh and into sleep, and from two
-  clocks before each wake until READY. The wake testbench ran 217 clocks and now runs 149, the cycle
-  testbench 306 and now 263. The wake testbench moved onto the shared rig (`javal/wake.py`), which the
-  model testbench's transistor wake also uses, so that both build the clock the same way.
-- **The sequencer's supply current from a run of its own.** Its gate netlist costs about 92 ms a time
-  point against 8 ms for the macro, and it ran through all 60 us of the supply testbench for the 4 us of
-  idle that are read. It now runs alone through reset, EN and eight clocks of idle (benches/supply_seq.sp),
-  and `javal/supply.py` adds its share to the macro's.
-
-The 0.25 us largest step stays in every transient. Each one reads an output that the buffer drives from
-the held nodes, except the supply runs, whose step the clock and the gate netlist set anyway. The decks
-already saved only the nodes that their measures read, and the matrix load takes 85% of a wake run.
-
-Every figure of the changed testbenches moved by less than a tenth of its margin; the rows of the other
-testbenches read the same to the last digit. At the three corners (tt, slow_cold, fast_hot):
-
-| Row | 06043a0 | a7ccbe4 |
-|---|---|---|
-| cycle error (mV) | 0.0079, 0.0185, 0.0071 | 0.0076, 0.0189, 0.0071 |
-| wake kick (mV) | 3.9473, 6.2579, 27.4998 | 3.9441, 6.2616, 27.5059 |
-| wake into 20 pF (us) | 2.2592, 3.0677, 1.6776 | 2.2599, 3.0674, 1.6786 |
-| wake unloaded and into 50 pF, worse (us) | 3.7584, 3.7574, 3.7577 | 3.7585, 3.7574, 3.7664 |
-| unloaded output after READY (mV) | 0.00115, 0.00499, 0.00151 | 0.00114, 0.00494, 0.00150 |
-| last departure to READY, 20 pF (us) | 2.4912, 1.6829, 3.0727 | 2.4907, 1.6832, 3.0720 |
-| the same, 0 and 50 pF, worse (us) | 0.9920, 0.9932, 0.9926 | 0.9921, 0.9932, 0.9842 |
-| model wake against transistors (%) | 3.822, 7.925, 4.824 | 3.851, 7.915, 4.762 |
-| active current at tt (uA) | 16.1506 | 16.1523 |
-| sleep current at tt and 70 C (nA) | 0.428606 | 0.428589 |
-
-The largest move is the unloaded wake at fast_hot, 8.7 ns against a margin of 1.24 us. The guards' kick
-ends that wake, and its tail crosses the 0.5 mV band at a shallow slope, so a shift of a fraction of a
-nanosecond in the guards' closing and a different time grid move the crossing by some nanoseconds. READY
-moved by 0.3 ns at most, and now comes 4.7506 us after EN at every corner: the clock's event reaches the
-sequencer at the bridge's threshold on the source's ramp, no longer behind a buffer whose delay follows
-the corner. The cycle error's moves of 0.3 and 0.4 uV are below the simulation's own floor (the hold row
-at 0 C).
+doc/failures.rst (CI cost of the co-simulated clock) tells how the clock and the sequencer's supply run
+were made cheaper between 06043a0 and a7ccbe4.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a block: javal_bias, javal_core, javal_drive, javal_buffer, and the macro javal.spice |
+| cells/ | one subcircuit a block: javal_bias, javal_core, javal_drive, javal_buffer, javal_bandgap, and the macro javal.spice |
 | rtl/ | the sequencer javal_seq.sv |
 | benches/ | ngspice testbenches named after their figure's prefix, and the shared testbench circuits |
-| javal/ | the production trim procedure, the model and its block runs, the duty-cycled records, the cycle, wake, supply, trim, transfer and offset command benches, the measurements, the crossed-corner runs, and the CPU table of a run |
+| javal/ | the production trim procedure, the model and its block runs, the duty-cycled records, the cycle, wake, supply, trim, transfer and offset command benches and those of the internal mode, the leakage bench, the measurements, the crossed-corner and internal-mode runs outside CI, and the CPU table of a run |
 | layout/ | one Magic script a drawn block, the drawing procs they share, the EXTBlock step and the script that renders the blocks' picture |
 | flow/ | the ORFS configuration and script for the sequencer, and its synthesis to the kit's cells for the co-simulation |
 | signoff/ | javal.toml (the whole macro), javal_core.toml (the drawn blocks and the droop on the drawn core), the locked limits, and the pending list |
 | tests/ | pytest tests of the procedure, model and measurements, the sequencer's Icarus testbench, test cases, and the four planted faults |
-| doc/ | datasheet with its tables, records and plots and the scripts that make them, design review, design failures, crossed corners |
+| doc/ | datasheet with its tables, records and plots and the scripts that make them, design review, design failures, crossed corners, the internal mode's runs outside CI |
