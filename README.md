@@ -385,6 +385,12 @@ buffer), and the deck testbenches now also simulate the kit's phase buffers from
 How the cost splits between the two was not measured. The run on 2 cores was not repeated. At the 2-core
 run's ratio of wall to CPU time it would take 60 to 82 minutes of the 120.
 
+With the internal mode, CI of 882493e in a clean clone took 375.8 CPU minutes and 3792 s on 8 cores, over
+the 200 CPU minutes. The internal mode's own testbenches take 57 of them (trim_internal 24.9, supply_internal
+12.7, noise_internal 10.2, bandgap 8.8, leakage 0.4), and the macro testbenches cost 2 to 3.7 times what
+they did in ed79b95, with the bandgap and the nine new shifters in every macro netlist. That is an open
+item in signoff/pending.
+
 doc/failures.rst (CI cost of the co-simulated clock) tells how the clock and the sequencer's supply run
 were made cheaper between 06043a0 and a7ccbe4.
 
