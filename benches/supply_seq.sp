@@ -1,5 +1,8 @@
 JAVAL sequencer supply current, idle and awake, on its synthesised gate netlist and the kit's cells
 .include ../build/seq/javal_seq_gates.spice
+* A 0.01 fF shunt on every node keeps the time step from collapsing as the flops switch, which stopped
+* these runs with "timestep too small" at clock edges. It is far below the wiring that it leaves out.
+.option cshunt=1e-17
 
 vdvdd_seq DVDD_SEQ 0 PWL(0 0 1u {dvdd})
 

@@ -1,10 +1,13 @@
 JAVAL sequencer supply current while it counts the bandgap start-up of an internal refresh, on its synthesised gate netlist
 .include ../build/seq/javal_seq_gates.spice
+* A 0.01 fF shunt on every node keeps the time step from collapsing as the flops switch, which stopped
+* these runs with "timestep too small" at clock edges. It is far below the wiring that it leaves out.
+.option cshunt=1e-17
 
 vdvdd_seq DVDD_SEQ 0 PWL(0 0 1u {dvdd})
 
 * Reset, EN and MODE high, then REFRESH starts an internal refresh, and eight clocks of the bandgap
-* start-up count are read, with the register clock running as it does through the whole refresh. The
+* start-up count are read, with the sequencer counting as it does through the whole refresh. The
 * gate netlist costs about two CPU minutes a simulated microsecond, so the run stops there.
 xseq DVDD_SEQ CLK RST_N EN REFRESH MODE READY seq_bias_on seq_buf_on seq_samp seq_guard seq_tgt seq_trim_apply
 + seq_read seq_bg_on seq_bg_fast seq_internal javal_seq_gates
