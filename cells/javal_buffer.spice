@@ -32,15 +32,18 @@ mcbs vcp nbl AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd
 * mpo/mrp1 and mno/mrn1 are 40:1, and mabp and mabn are two units of their replicas' size, as drawn
 * in common centroid with them. A single 2 um device draws 2.4 uA less quiescent current at tt,
 * through its narrow-width effect, so the ratio is then not the drawn one.
+* The replica sources mrps and mrns are 1.8 um, a tenth under half a bias unit. The quiescent current
+* goes about with the square of theirs, and at 2 um the output stage drew 11.8 uA at tt, which left no room
+* for the counting sequencer while the macro refreshes. At 1.8 um it draws about 9.5 uA.
 * the PMOS control device and its replica sit in their own wells, so body effect matches
 mabp gn vabp gp gp sg13_hv_pmos w=1u l=1u ng=1 m=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 mabn gp vabn gn AVSS sg13_hv_nmos w=1u l=1u ng=1 m=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 mrp1 kp kp AVDD AVDD sg13_hv_pmos w=5u l=0.5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 mrp2 vabp vabp kp kp sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-mrps vabp nbl AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+mrps vabp nbl AVSS AVSS sg13_hv_nmos w=1.8u l=4u ng=1 as=0.684p ad=0.684p ps=4.36u pd=4.36u
 mrn1 kn kn AVSS AVSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 mrn2 vabn vabn kn AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-mrns vabn pbl AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+mrns vabn pbl AVDD AVDD sg13_hv_pmos w=1.8u l=4u ng=1 as=0.684p ad=0.684p ps=4.36u pd=4.36u
 
 * OUTPUT STAGE
 mpo VOUT gp AVDD AVDD sg13_hv_pmos w=200u l=0.5u ng=10 as=76p ad=76p ps=400.76u pd=400.76u

@@ -110,8 +110,8 @@ set devices {
     {mpbn n 0.3 0.45 pb on_h pbl {} B2g}
     {mpbp p 0.3 0.45 pb on_hb pbl {} B2g}
     {mpbo p 0.3 0.45 pbl on_h AVDD {} B2g}
-    {mrps n 2 4 vabp nbl AVSS}
-    {mrns p 2 4 vabn pbl AVDD}
+    {mrps n 1.8 4 vabp nbl AVSS}
+    {mrns p 1.8 4 vabn pbl AVDD}
     {movc p 0.3 0.45 vcp on_h AVDD {} B2g}
     {movp p 0.3 0.45 vabp on_h AVDD {} B2g}
     {mogp p 0.3 0.45 gp on_h AVDD {} B2g}
