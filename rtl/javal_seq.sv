@@ -34,7 +34,21 @@ module javal_seq (
     // FINE_CLOCKS keeps a later internal refresh within 300 us from bg_on to the hold edge. The first
     // refresh after reset takes 426 us: its taps must recharge every capacitor from 0 V through their
     // megaohm string, and a 32 us coarse part left the held output 4 to 12 mV off the tap.
-    localparam int COUNT_BITS = $clog2(BG_START_CLOCKS + 2 * SAMPLE_CLOCKS + FIRST_COARSE_CLOCKS + FINE_CLOCKS);
+
+    // TICKS
+    // The long counts advance once every TICK_CLOCKS clocks. Every count above, and the wake count
+    // after its first clock, must be a multiple of TICK_CLOCKS.
+    localparam int TICK_CLOCKS        = 4;
+    localparam int SAMPLE_TICKS       = SAMPLE_CLOCKS / TICK_CLOCKS;
+    localparam int SETTLE_TICKS       = SETTLE_CLOCKS / TICK_CLOCKS;
+    localparam int WAKE_TICKS         = (WAKE_CLOCKS - 1) / TICK_CLOCKS;
+    localparam int GUARD_TICKS        = (WAKE_CLOCKS - 1 - GUARD_LEAD) / TICK_CLOCKS;
+    localparam int BG_START_TICKS     = BG_START_CLOCKS / TICK_CLOCKS;
+    localparam int COARSE_TICKS       = COARSE_CLOCKS / TICK_CLOCKS;
+    localparam int FIRST_COARSE_TICKS = FIRST_COARSE_CLOCKS / TICK_CLOCKS;
+    localparam int FINE_TICKS         = FINE_CLOCKS / TICK_CLOCKS;
+
+    localparam int COUNT_BITS = $clog2(BG_START_TICKS + 2 * SAMPLE_TICKS + FIRST_COARSE_TICKS + FINE_TICKS);
 
     typedef logic [COUNT_BITS-1:0] count_t;
 
@@ -60,13 +74,14 @@ module javal_seq (
             refresh_sync <= refresh_meta;
         end
 
-    // CLOCK GATE
+    // CLOCK GATES
     state_t     state;
     count_t     count;
-    logic [1:0] pending;
+    logic [1:0] pending, phase;
     logic       refresh_last, done, first_refresh;
     logic       bias_hold, buf_hold, read_hold, ready_hold, bandgap_hold, fast_hold;
-    logic       refreshing, refresh_edge, refresh_due, clock_enable, gated_clock;
+    logic       refreshing, counting, tick, start_clear, event_due;
+    logic       refresh_edge, refresh_due, clock_enable, register_enable, phase_clock, gated_clock;
 
     assign refreshing   = (state == START) || (state == SAMPLE) || (state == HOLD) || (state == SETTLE);
     assign refresh_edge = refresh_sync && !refresh_last;
@@ -81,20 +96,45 @@ module javal_seq (
                           (refresh_sync != refresh_last) ||
                           (pending != 2'd0);
 
-    javal_clock_gate clock_gate (.CLK(CLK), .enable(clock_enable), .gated_clock(gated_clock));
+    // The long counts clock the registers on every fourth edge only, when phase reaches 3. EN low
+    // and a refresh that falls due still act on the next edge. So does the first edge of an internal
+    // START, which opens S_read and clears done; it leaves phase running, so the start-up count
+    // keeps its ticks at multiples of four clocks from the edge that entered START.
+    assign counting    = (state == SAMPLE) || (state == SETTLE) || (state == WAKE) ||
+                         ((state == START) && internal);
+    assign tick        = phase == 2'(TICK_CLOCKS - 1);
+    assign start_clear = (state == START) && (read_hold || done);
+    assign event_due   = !en_sync || refresh_due;
+
+    assign register_enable = clock_enable && (!counting || tick || event_due || start_clear);
+
+    javal_clock_gate phase_gate (.CLK(CLK), .enable(clock_enable), .gated_clock(phase_clock));
+    javal_clock_gate clock_gate (.CLK(CLK), .enable(register_enable), .gated_clock(gated_clock));
+
+    // PRESCALER
+    // It wraps by itself in a counting state and stays at 0 elsewhere, so every count starts at
+    // phase 0 on the edge that enters its state.
+    always_ff @(posedge phase_clock or negedge RST_N)
+        if (!RST_N)
+            phase <= '0;
+        else if (counting && !event_due)
+            phase <= phase + 2'd1;
+        else
+            phase <= '0;
 
     // PHASE LENGTHS
     // The first refresh after reset starts from a discharged output, so it samples twice as long
-    // in the external mode and doubles the coarse part in the internal one.
+    // in the external mode and doubles the coarse part in the internal one. The external START
+    // runs at the full clock rate and lasts two clocks.
     count_t start_last, coarse_last, sample_last;
 
-    assign start_last  = internal ? count_t'(BG_START_CLOCKS - 1) : count_t'(1);
-    assign coarse_last = first_refresh ? count_t'(FIRST_COARSE_CLOCKS - 1) : count_t'(COARSE_CLOCKS - 1);
+    assign start_last  = internal ? count_t'(BG_START_TICKS - 1) : count_t'(1);
+    assign coarse_last = first_refresh ? count_t'(FIRST_COARSE_TICKS - 1) : count_t'(COARSE_TICKS - 1);
     assign sample_last = internal ?
-                             (first_refresh ? count_t'(FIRST_COARSE_CLOCKS + FINE_CLOCKS - 1)
-                                            : count_t'(COARSE_CLOCKS + FINE_CLOCKS - 1)) :
-                             (first_refresh ? count_t'(2 * SAMPLE_CLOCKS - 1)
-                                            : count_t'(SAMPLE_CLOCKS - 1));
+                             (first_refresh ? count_t'(FIRST_COARSE_TICKS + FINE_TICKS - 1)
+                                            : count_t'(COARSE_TICKS + FINE_TICKS - 1)) :
+                             (first_refresh ? count_t'(2 * SAMPLE_TICKS - 1)
+                                            : count_t'(SAMPLE_TICKS - 1));
 
     // PHASE CONTROL
     always_ff @(posedge gated_clock or negedge RST_N)
@@ -155,7 +195,7 @@ module javal_seq (
                     IDLE:
                         if (en_sync && done) begin
                             state     <= WAKE;
-                            count     <= count_t'(1);
+                            count     <= '0;
                             bias_hold <= 1'b1;
                             buf_hold  <= 1'b1;
                             read_hold <= 1'b1;
@@ -167,14 +207,16 @@ module javal_seq (
                     START: begin
                         done      <= 1'b0;
                         read_hold <= 1'b0;
-                        if (count == start_last) begin
-                            state      <= SAMPLE;
-                            count      <= '0;
-                            samp       <= 1'b1;
-                            tgt        <= 1'b1;
-                            trim_apply <= 1'b0;
-                        end else
-                            count <= count + count_t'(1);
+                        if (!internal || tick) begin
+                            if (count == start_last) begin
+                                state      <= SAMPLE;
+                                count      <= '0;
+                                samp       <= 1'b1;
+                                tgt        <= 1'b1;
+                                trim_apply <= 1'b0;
+                            end else
+                                count <= count + count_t'(1);
+                        end
                     end
 
                     // Coarse, then fine
@@ -205,7 +247,7 @@ module javal_seq (
                     end
 
                     SETTLE:
-                        if (count == count_t'(SETTLE_CLOCKS - 1)) begin
+                        if (count == count_t'(SETTLE_TICKS - 1)) begin
                             state         <= AWAKE;
                             done          <= 1'b1;
                             first_refresh <= 1'b0;
@@ -220,12 +262,12 @@ module javal_seq (
                         if (!en_sync) begin
                             state <= SLEEP;
                             guard <= 1'b0;
-                        end else if (count == count_t'(WAKE_CLOCKS - 1)) begin
+                        end else if (count == count_t'(WAKE_TICKS - 1)) begin
                             state      <= AWAKE;
                             ready_hold <= 1'b1;
                         end else begin
                             count <= count + count_t'(1);
-                            if (count == count_t'(WAKE_CLOCKS - 1 - GUARD_LEAD))
+                            if (count == count_t'(GUARD_TICKS - 1))
                                 guard <= 1'b1;
                         end
 

@@ -8,7 +8,8 @@ module tb_javal_seq;
     localparam int GUARD_CLOCKS = 14;
     localparam realtime GUARD_MARGIN = 1000.0;
     localparam int SAMPLE_CLOCKS = 64, BG_START_CLOCKS = 64, COARSE_CLOCKS = 64, FIRST_COARSE_CLOCKS = 640,
-                   FINE_CLOCKS = 1000;
+                   FINE_CLOCKS = 1000, SETTLE_CLOCKS = 16;
+    localparam int TICK_CLOCKS = 4;  // clocks per register edge in the long counts
     localparam realtime BANDGAP_LIMIT = 300_000.0;  // bg_on to the hold edge
     localparam realtime FIRST_BANDGAP_LIMIT = 430_000.0;  // the same, first refresh after reset
     localparam int BG_ON = 10, BG_FAST = 9, INTERNAL = 8;
@@ -44,6 +45,7 @@ module tb_javal_seq;
     int rises [OUTPUTS];
     int falls [OUTPUTS];
     int gated_edges = 0;
+    int phase_edges = 0;
 
     for (genvar i = 0; i < OUTPUTS; i++) begin : edges
         always @(posedge outs[i]) begin
@@ -57,6 +59,7 @@ module tb_javal_seq;
     end
 
     always @(posedge dut.gated_clock) gated_edges++;
+    always @(posedge dut.phase_clock) phase_edges++;
 
     int ready_hold_rises = 0;
     always @(posedge dut.ready_hold) ready_hold_rises++;
@@ -222,7 +225,8 @@ module tb_javal_seq;
     // hold edge and the settling time. A cold refresh is the first to complete after reset.
     task automatic refresh_checked(input string what, input bit cold = 1'b0);
         realtime refresh_rose, start_edge, sample_end;
-        int samp_rises, read_rises, bandgap_rises, fast_rises, gated_before, clocks, coarse, sampling;
+        int samp_rises, read_rises, bandgap_rises, fast_rises, gated_before, phase_before, sampling_before;
+        int clocks, coarse, sampling, register_clocks;
         bit from_bandgap, phases_good;
 
         from_bandgap = MODE;
@@ -234,6 +238,7 @@ module tb_javal_seq;
         after_edge(40.0);
         refresh_rose = $realtime;
         gated_before = gated_edges;
+        phase_before = phase_edges;
         fork
             pulse_refresh(1000.0);
         join_none
@@ -265,6 +270,7 @@ module tb_javal_seq;
         check(internal == from_bandgap, $sformatf("%s: internal is %b, MODE was %b", what, internal, from_bandgap));
         samp_rises = rises[SAMP];
         read_rises = rises[READ];
+        sampling_before = gated_edges;
 
         // Sampling
         phases_good = 1'b1;
@@ -279,6 +285,9 @@ module tb_javal_seq;
         check_time(fell[SAMP] - rose[SAMP], sampling * PERIOD, sampling * PERIOD, $sformatf("%s: sampling time", what));
         if (from_bandgap)
             check_time(fell[BG_FAST] - rose[SAMP], coarse * PERIOD, coarse * PERIOD, $sformatf("%s: coarse part", what));
+        check(gated_edges - sampling_before == sampling / TICK_CLOCKS,
+              $sformatf("%s: %0d register clock edges for %0d clocks of sampling, expected %0d", what,
+                        gated_edges - sampling_before, sampling, sampling / TICK_CLOCKS));
 
         // Hold edge and settling
         wait_rise(READY, 6000.0, what);
@@ -303,12 +312,20 @@ module tb_javal_seq;
             check(rises[BG_ON] == bandgap_rises && rises[BG_FAST] == fast_rises,
                   $sformatf("%s: bandgap stays off", what));
 
-        // The register clock runs on every edge from the start of the refresh to READY, and at most on
-        // the two synchroniser edges before it.
+        // The prescaler clock runs on every edge from the start of the refresh to READY, and at most on
+        // the two synchroniser edges before it. The register clock takes every edge of the external
+        // START and the hold, the first edge of an internal START, and every fourth edge of the counts.
+        // An internal refresh from rest skips that first edge, because done and S_read are already clear.
         clocks = $rtoi((rose[READY] - start_edge) / PERIOD + 0.5) + 1;
-        check(gated_edges - gated_before >= clocks && gated_edges - gated_before <= clocks + 2,
-              $sformatf("%s: %0d gated clock edges for %0d clocks of refresh", what, gated_edges - gated_before,
+        check(phase_edges - phase_before >= clocks && phase_edges - phase_before <= clocks + 2,
+              $sformatf("%s: %0d prescaler clock edges for %0d clocks of refresh", what, phase_edges - phase_before,
                         clocks));
+        register_clocks = 1 + (from_bandgap ? 1 + BG_START_CLOCKS / TICK_CLOCKS : 2) + sampling / TICK_CLOCKS + 4 +
+                          SETTLE_CLOCKS / TICK_CLOCKS;
+        check(gated_edges - gated_before >= register_clocks - from_bandgap &&
+              gated_edges - gated_before <= register_clocks + 2,
+              $sformatf("%s: %0d register clock edges for %0d clocks of refresh, expected %0d", what,
+                        gated_edges - gated_before, clocks, register_clocks));
         #0.01;
         check(dut.done === 1'b1 && bias_on && buf_on && guard && read && trim_apply && !tgt && !samp &&
               !bg_on && !bg_fast && internal == from_bandgap,
@@ -482,11 +499,13 @@ module tb_javal_seq;
     endtask
 
     task automatic expect_quiet_clock(input realtime window, input string what);
-        int count_before;
+        int count_before, phase_before;
         count_before = gated_edges;
+        phase_before = phase_edges;
         #(window);
-        check(gated_edges == count_before,
-              $sformatf("%s: %0d gated clock edges while idle", what, gated_edges - count_before));
+        check(gated_edges == count_before && phase_edges == phase_before,
+              $sformatf("%s: %0d register and %0d prescaler clock edges while idle", what,
+                        gated_edges - count_before, phase_edges - phase_before));
     endtask
 
     // SEQUENCE
