@@ -80,7 +80,7 @@ module javal_seq (
     logic [1:0] pending, phase;
     logic       refresh_last, done, first_refresh;
     logic       bias_hold, buf_hold, read_hold, ready_hold, bandgap_hold, fast_hold;
-    logic       refreshing, counting, tick, start_clear, event_due;
+    logic       refreshing, counting, tick, leaving, start_clear, wake_refresh;
     logic       refresh_edge, refresh_due, clock_enable, register_enable, phase_clock, gated_clock;
 
     assign refreshing   = (state == START) || (state == SAMPLE) || (state == HOLD) || (state == SETTLE);
@@ -97,16 +97,19 @@ module javal_seq (
                           (pending != 2'd0);
 
     // The long counts clock the registers on every fourth edge only, when phase reaches 3. EN low
-    // and a refresh that falls due still act on the next edge. So does the first edge of an internal
-    // START, which opens S_read and clears done; it leaves phase running, so the start-up count
-    // keeps its ticks at multiples of four clocks from the edge that entered START.
-    assign counting    = (state == SAMPLE) || (state == SETTLE) || (state == WAKE) ||
-                         ((state == START) && internal);
-    assign tick        = phase == 2'(TICK_CLOCKS - 1);
-    assign start_clear = (state == START) && (read_hold || done);
-    assign event_due   = !en_sync || refresh_due;
+    // and a refresh that falls due still leave the count on the next edge.
+    assign counting = (state == SAMPLE) || (state == SETTLE) || (state == WAKE) ||
+                      ((state == START) && internal);
+    assign tick     = phase == 2'(TICK_CLOCKS - 1);
+    assign leaving  = !en_sync || refresh_due;
 
-    assign register_enable = clock_enable && (!counting || tick || event_due || start_clear);
+    // Two more edges stay in the count and leave phase running. The first edge of an internal START
+    // opens S_read and clears done. A REFRESH that falls in a wake must reach refresh_last at once,
+    // because a rise a clock later starts a refresh.
+    assign start_clear  = (state == START) && (read_hold || done);
+    assign wake_refresh = (state == WAKE) && (refresh_sync != refresh_last);
+
+    assign register_enable = clock_enable && (!counting || tick || leaving || start_clear || wake_refresh);
 
     javal_clock_gate phase_gate (.CLK(CLK), .enable(clock_enable), .gated_clock(phase_clock));
     javal_clock_gate clock_gate (.CLK(CLK), .enable(register_enable), .gated_clock(gated_clock));
@@ -117,7 +120,7 @@ module javal_seq (
     always_ff @(posedge phase_clock or negedge RST_N)
         if (!RST_N)
             phase <= '0;
-        else if (counting && !event_due)
+        else if (counting && !leaving)
             phase <= phase + 2'd1;
         else
             phase <= '0;
@@ -262,13 +265,15 @@ module javal_seq (
                         if (!en_sync) begin
                             state <= SLEEP;
                             guard <= 1'b0;
-                        end else if (count == count_t'(WAKE_TICKS - 1)) begin
-                            state      <= AWAKE;
-                            ready_hold <= 1'b1;
-                        end else begin
-                            count <= count + count_t'(1);
-                            if (count == count_t'(GUARD_TICKS - 1))
-                                guard <= 1'b1;
+                        end else if (tick) begin
+                            if (count == count_t'(WAKE_TICKS - 1)) begin
+                                state      <= AWAKE;
+                                ready_hold <= 1'b1;
+                            end else begin
+                                count <= count + count_t'(1);
+                                if (count == count_t'(GUARD_TICKS - 1))
+                                    guard <= 1'b1;
+                            end
                         end
 
                     AWAKE:

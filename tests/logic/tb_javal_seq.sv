@@ -510,7 +510,7 @@ module tb_javal_seq;
 
     // SEQUENCE
     initial begin
-        realtime en_rose;
+        realtime en_rose, refresh_rose;
         int samp_rises, guard_rises, ready_rises, bandgap_rises;
         bit stayed_low;
 
@@ -739,6 +739,28 @@ module tb_javal_seq;
         wait_rise(READY, 3000.0, "REFRESH with EN low");
         check_time(rose[READY] - en_rose, 4500.0, 4750.0, "REFRESH with EN low: plain wake");
         check_wake_guard(en_rose, guard_rises, "REFRESH with EN low");
+
+        // REFRESH high through the start of a wake, then low for one clock
+        // The rise that follows starts a refresh, at the same clock as from the awake state.
+        #2000;
+        sleep_at(90.0, "sleep before REFRESH low in a wake");
+        #2000;
+        REFRESH = 1'b1;
+        #3000;
+        after_edge(70.0);
+        EN = 1'b1;
+        samp_rises = rises[SAMP];
+        ready_rises = rises[READY];
+        repeat (7) @(posedge CLK);
+        #40 REFRESH = 1'b0;
+        #(PERIOD) REFRESH = 1'b1;
+        refresh_rose = $realtime;
+        wait_rise(SAMP, 2000.0, "REFRESH low in a wake");
+        check_time(rose[SAMP] - refresh_rose, 5 * PERIOD - 40.0, 5 * PERIOD - 40.0, "REFRESH low in a wake: REFRESH to samp");
+        check(rises[SAMP] == samp_rises + 1 && rises[READY] == ready_rises, "REFRESH low in a wake: refresh before READY");
+        #1000 REFRESH = 1'b0;
+        wait_rise(READY, 25000.0, "REFRESH low in a wake");
+        #2000;
 
         // MODE raised while awake
         // Nothing moves and the clock stays stopped until the next refresh reads it.
