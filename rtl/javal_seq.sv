@@ -36,8 +36,8 @@ module javal_seq (
     // megaohm string, and a 32 us coarse part left the held output 4 to 12 mV off the tap.
 
     // TICKS
-    // The long counts advance once every TICK_CLOCKS clocks. Every count above, and the wake count
-    // after its first clock, must be a multiple of TICK_CLOCKS.
+    // The long counts advance once every four clocks, so every count above must be a multiple of
+    // four. The wake count starts a clock after EN is captured and so leaves that clock out.
     localparam int TICK_CLOCKS        = 4;
     localparam int SAMPLE_TICKS       = SAMPLE_CLOCKS / TICK_CLOCKS;
     localparam int SETTLE_TICKS       = SETTLE_CLOCKS / TICK_CLOCKS;
@@ -75,13 +75,23 @@ module javal_seq (
         end
 
     // CLOCK GATES
+    // Three gates share CLK. phase_clock steps the prescaler on every edge of a busy sequencer.
+    // gated_clock takes state and count on every edge outside the long counts and on every fourth
+    // edge inside them. flag_clock takes the flags only on an edge that moves one of them.
     state_t     state;
     count_t     count;
     logic [1:0] pending, phase;
     logic       refresh_last, done, first_refresh;
     logic       bias_hold, buf_hold, read_hold, ready_hold, bandgap_hold, fast_hold;
-    logic       refreshing, counting, tick, leaving, start_clear, wake_refresh;
-    logic       refresh_edge, refresh_due, clock_enable, register_enable, phase_clock, gated_clock;
+    logic       refreshing, counting, tick, leaving;
+    logic       refresh_edge, refresh_due, clock_enable, register_enable, flag_enable;
+    logic       phase_clock, gated_clock, flag_clock;
+    state_t     state_next;
+    count_t     count_next;
+    logic [1:0] pending_next;
+    logic       done_next, first_refresh_next, internal_next;
+    logic       bias_hold_next, buf_hold_next, read_hold_next, ready_hold_next, bandgap_hold_next, fast_hold_next;
+    logic       samp_next, guard_next, tgt_next, trim_apply_next;
 
     assign refreshing   = (state == START) || (state == SAMPLE) || (state == HOLD) || (state == SETTLE);
     assign refresh_edge = refresh_sync && !refresh_last;
@@ -96,32 +106,38 @@ module javal_seq (
                           (refresh_sync != refresh_last) ||
                           (pending != 2'd0);
 
-    // The long counts clock the registers on every fourth edge only, when phase reaches 3. EN low
-    // and a refresh that falls due still leave the count on the next edge.
+    // Long counts: SAMPLE, SETTLE, WAKE and an internal START. EN low and a refresh that falls due
+    // still leave a count on the next edge.
     assign counting = (state == SAMPLE) || (state == SETTLE) || (state == WAKE) ||
                       ((state == START) && internal);
-    assign tick     = phase == 2'(TICK_CLOCKS - 1);
+    assign tick     = phase == 2'b10;
     assign leaving  = !en_sync || refresh_due;
 
-    // Two more edges stay in the count and leave phase running. The first edge of an internal START
-    // opens S_read and clears done. A REFRESH that falls in a wake must reach refresh_last at once,
-    // because a rise a clock later starts a refresh.
-    assign start_clear  = (state == START) && (read_hold || done);
-    assign wake_refresh = (state == WAKE) && (refresh_sync != refresh_last);
+    assign register_enable = clock_enable && (!counting || tick || leaving);
 
-    assign register_enable = clock_enable && (!counting || tick || leaving || start_clear || wake_refresh);
+    // A REFRESH that falls in a wake reaches refresh_last on the next edge, because a rise a clock
+    // later must start a refresh.
+    assign flag_enable = clock_enable &&
+                         ((refresh_sync != refresh_last) ||
+                          ({pending_next, done_next, first_refresh_next, internal_next, bias_hold_next,
+                            buf_hold_next, read_hold_next, ready_hold_next, bandgap_hold_next, fast_hold_next,
+                            samp_next, guard_next, tgt_next, trim_apply_next} !=
+                           {pending, done, first_refresh, internal, bias_hold,
+                            buf_hold, read_hold, ready_hold, bandgap_hold, fast_hold,
+                            samp, guard, tgt, trim_apply}));
 
     javal_clock_gate phase_gate (.CLK(CLK), .enable(clock_enable), .gated_clock(phase_clock));
     javal_clock_gate clock_gate (.CLK(CLK), .enable(register_enable), .gated_clock(gated_clock));
+    javal_clock_gate flag_gate (.CLK(CLK), .enable(flag_enable), .gated_clock(flag_clock));
 
     // PRESCALER
-    // It wraps by itself in a counting state and stays at 0 elsewhere, so every count starts at
-    // phase 0 on the edge that enters its state.
+    // Steps 00, 01, 11, 10, one bit a clock. It runs in a long count and rests at 00 elsewhere,
+    // so every count starts at 00 on the edge that enters its state.
     always_ff @(posedge phase_clock or negedge RST_N)
         if (!RST_N)
             phase <= '0;
         else if (counting && !leaving)
-            phase <= phase + 2'd1;
+            phase <= {phase[0], !phase[1]};
         else
             phase <= '0;
 
@@ -140,10 +156,171 @@ module javal_seq (
                                             : count_t'(SAMPLE_TICKS - 1));
 
     // PHASE CONTROL
+    // Each count waits for tick, because the flag gate opens on any edge whose next flags differ.
+    always_comb begin
+        state_next         = state;
+        count_next         = count;
+        pending_next       = pending;
+        done_next          = done;
+        first_refresh_next = first_refresh;
+        internal_next      = internal;
+        bias_hold_next     = bias_hold;
+        buf_hold_next      = buf_hold;
+        read_hold_next     = read_hold;
+        ready_hold_next    = ready_hold;
+        bandgap_hold_next  = bandgap_hold;
+        fast_hold_next     = fast_hold;
+        samp_next          = samp;
+        guard_next         = guard;
+        tgt_next           = tgt;
+        trim_apply_next    = trim_apply;
+
+        // A REFRESH edge seen before EN stays pending for two clocks.
+        if (refresh_due)
+            pending_next = 2'd0;
+        else if (refresh_edge && !refreshing)
+            pending_next = 2'd2;
+        else if (pending != 2'd0)
+            pending_next = pending - 2'd1;
+
+        if (refresh_due) begin
+            state_next        = START;
+            count_next        = '0;
+            internal_next     = MODE;
+            bias_hold_next    = 1'b1;
+            buf_hold_next     = 1'b1;
+            bandgap_hold_next = MODE;
+            fast_hold_next    = MODE;
+            guard_next        = 1'b0;
+            ready_hold_next   = 1'b0;
+        end else if (refreshing && !en_sync) begin
+            state_next        = IDLE;
+            done_next         = 1'b0;
+            bias_hold_next    = 1'b0;
+            buf_hold_next     = 1'b0;
+            read_hold_next    = 1'b0;
+            ready_hold_next   = 1'b0;
+            bandgap_hold_next = 1'b0;
+            fast_hold_next    = 1'b0;
+            samp_next         = 1'b0;
+            guard_next        = 1'b0;
+            tgt_next          = 1'b0;
+            trim_apply_next   = 1'b1;
+        end else begin
+            case (state)
+                IDLE:
+                    if (en_sync && done) begin
+                        state_next     = WAKE;
+                        count_next     = '0;
+                        bias_hold_next = 1'b1;
+                        buf_hold_next  = 1'b1;
+                        read_hold_next = 1'b1;
+                    end
+
+                // The enables are held before done falls, so bias_on and buf_on cannot glitch,
+                // and S_read opens a clock before S_s and S_tgt close. In the internal mode the
+                // bandgap's start-up is counted here.
+                START: begin
+                    done_next      = 1'b0;
+                    read_hold_next = 1'b0;
+                    if (!internal || tick) begin
+                        if (count == start_last) begin
+                            state_next      = SAMPLE;
+                            count_next      = '0;
+                            samp_next       = 1'b1;
+                            tgt_next        = 1'b1;
+                            trim_apply_next = 1'b0;
+                        end else
+                            count_next = count + count_t'(1);
+                    end
+                end
+
+                // Coarse, then fine
+                SAMPLE:
+                    if (tick) begin
+                        count_next = count + count_t'(1);
+                        if (count == coarse_last)
+                            fast_hold_next = 1'b0;
+                        if (count == sample_last) begin
+                            state_next = HOLD;
+                            count_next = '0;
+                            samp_next  = 1'b0;
+                        end
+                    end
+
+                HOLD: begin
+                    count_next = count + count_t'(1);
+                    case (2'(count))
+                        2'd0: guard_next      = 1'b1;
+                        2'd1: trim_apply_next = 1'b1;
+                        2'd2: tgt_next        = 1'b0;
+                        2'd3: begin
+                            state_next        = SETTLE;
+                            count_next        = '0;
+                            read_hold_next    = 1'b1;
+                            bandgap_hold_next = 1'b0;
+                        end
+                    endcase
+                end
+
+                SETTLE:
+                    if (tick) begin
+                        if (count == count_t'(SETTLE_TICKS - 1)) begin
+                            state_next         = AWAKE;
+                            done_next          = 1'b1;
+                            first_refresh_next = 1'b0;
+                            ready_hold_next    = 1'b1;
+                        end else
+                            count_next = count + count_t'(1);
+                    end
+
+                // The guards close once the guard follower has settled, early enough that the
+                // kick their closing gives an unloaded VOUT has died out before READY. EN falling
+                // after that opens them first, as it does from AWAKE.
+                WAKE:
+                    if (!en_sync) begin
+                        state_next = SLEEP;
+                        guard_next = 1'b0;
+                    end else if (tick) begin
+                        if (count == count_t'(WAKE_TICKS - 1)) begin
+                            state_next      = AWAKE;
+                            ready_hold_next = 1'b1;
+                        end else begin
+                            count_next = count + count_t'(1);
+                            if (count == count_t'(GUARD_TICKS - 1))
+                                guard_next = 1'b1;
+                        end
+                    end
+
+                AWAKE:
+                    if (!en_sync) begin
+                        state_next      = SLEEP;
+                        guard_next      = 1'b0;
+                        ready_hold_next = 1'b0;
+                    end
+
+                SLEEP: begin
+                    state_next     = IDLE;
+                    bias_hold_next = 1'b0;
+                    buf_hold_next  = 1'b0;
+                    read_hold_next = 1'b0;
+                end
+            endcase
+        end
+    end
+
+    // REGISTERS
     always_ff @(posedge gated_clock or negedge RST_N)
         if (!RST_N) begin
-            state         <= IDLE;
-            count         <= '0;
+            state <= IDLE;
+            count <= '0;
+        end else begin
+            state <= state_next;
+            count <= count_next;
+        end
+
+    always_ff @(posedge flag_clock or negedge RST_N)
+        if (!RST_N) begin
             pending       <= '0;
             refresh_last  <= 1'b0;
             done          <= 1'b0;
@@ -160,137 +337,21 @@ module javal_seq (
             tgt           <= 1'b0;
             trim_apply    <= 1'b1;
         end else begin
-            refresh_last <= refresh_sync;
-
-            // A REFRESH edge seen before EN stays pending for two clocks.
-            if (refresh_due)
-                pending <= 2'd0;
-            else if (refresh_edge && !refreshing)
-                pending <= 2'd2;
-            else if (pending != 2'd0)
-                pending <= pending - 2'd1;
-
-            if (refresh_due) begin
-                state        <= START;
-                count        <= '0;
-                internal     <= MODE;
-                bias_hold    <= 1'b1;
-                buf_hold     <= 1'b1;
-                bandgap_hold <= MODE;
-                fast_hold    <= MODE;
-                guard        <= 1'b0;
-                ready_hold   <= 1'b0;
-            end else if (refreshing && !en_sync) begin
-                state        <= IDLE;
-                done         <= 1'b0;
-                bias_hold    <= 1'b0;
-                buf_hold     <= 1'b0;
-                read_hold    <= 1'b0;
-                ready_hold   <= 1'b0;
-                bandgap_hold <= 1'b0;
-                fast_hold    <= 1'b0;
-                samp         <= 1'b0;
-                guard        <= 1'b0;
-                tgt          <= 1'b0;
-                trim_apply   <= 1'b1;
-            end else begin
-                case (state)
-                    IDLE:
-                        if (en_sync && done) begin
-                            state     <= WAKE;
-                            count     <= '0;
-                            bias_hold <= 1'b1;
-                            buf_hold  <= 1'b1;
-                            read_hold <= 1'b1;
-                        end
-
-                    // The enables are held before done falls, so bias_on and buf_on cannot glitch,
-                    // and S_read opens a clock before S_s and S_tgt close. In the internal mode the
-                    // bandgap's start-up is counted here.
-                    START: begin
-                        done      <= 1'b0;
-                        read_hold <= 1'b0;
-                        if (!internal || tick) begin
-                            if (count == start_last) begin
-                                state      <= SAMPLE;
-                                count      <= '0;
-                                samp       <= 1'b1;
-                                tgt        <= 1'b1;
-                                trim_apply <= 1'b0;
-                            end else
-                                count <= count + count_t'(1);
-                        end
-                    end
-
-                    // Coarse, then fine
-                    SAMPLE: begin
-                        count <= count + count_t'(1);
-                        if (count == coarse_last)
-                            fast_hold <= 1'b0;
-                        if (count == sample_last) begin
-                            state <= HOLD;
-                            count <= '0;
-                            samp  <= 1'b0;
-                        end
-                    end
-
-                    HOLD: begin
-                        count <= count + count_t'(1);
-                        case (count[1:0])
-                            2'd0: guard      <= 1'b1;
-                            2'd1: trim_apply <= 1'b1;
-                            2'd2: tgt        <= 1'b0;
-                            2'd3: begin
-                                state        <= SETTLE;
-                                count        <= '0;
-                                read_hold    <= 1'b1;
-                                bandgap_hold <= 1'b0;
-                            end
-                        endcase
-                    end
-
-                    SETTLE:
-                        if (count == count_t'(SETTLE_TICKS - 1)) begin
-                            state         <= AWAKE;
-                            done          <= 1'b1;
-                            first_refresh <= 1'b0;
-                            ready_hold    <= 1'b1;
-                        end else
-                            count <= count + count_t'(1);
-
-                    // The guards close once the guard follower has settled, early enough that the
-                    // kick their closing gives an unloaded VOUT has died out before READY. EN falling
-                    // after that opens them first, as it does from AWAKE.
-                    WAKE:
-                        if (!en_sync) begin
-                            state <= SLEEP;
-                            guard <= 1'b0;
-                        end else if (tick) begin
-                            if (count == count_t'(WAKE_TICKS - 1)) begin
-                                state      <= AWAKE;
-                                ready_hold <= 1'b1;
-                            end else begin
-                                count <= count + count_t'(1);
-                                if (count == count_t'(GUARD_TICKS - 1))
-                                    guard <= 1'b1;
-                            end
-                        end
-
-                    AWAKE:
-                        if (!en_sync) begin
-                            state      <= SLEEP;
-                            guard      <= 1'b0;
-                            ready_hold <= 1'b0;
-                        end
-
-                    SLEEP: begin
-                        state     <= IDLE;
-                        bias_hold <= 1'b0;
-                        buf_hold  <= 1'b0;
-                        read_hold <= 1'b0;
-                    end
-                endcase
-            end
+            pending       <= pending_next;
+            refresh_last  <= refresh_sync;
+            done          <= done_next;
+            first_refresh <= first_refresh_next;
+            internal      <= internal_next;
+            bias_hold     <= bias_hold_next;
+            buf_hold      <= buf_hold_next;
+            read_hold     <= read_hold_next;
+            ready_hold    <= ready_hold_next;
+            bandgap_hold  <= bandgap_hold_next;
+            fast_hold     <= fast_hold_next;
+            samp          <= samp_next;
+            guard         <= guard_next;
+            tgt           <= tgt_next;
+            trim_apply    <= trim_apply_next;
         end
 
     // WAKE GATES

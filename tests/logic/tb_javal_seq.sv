@@ -46,6 +46,7 @@ module tb_javal_seq;
     int falls [OUTPUTS];
     int gated_edges = 0;
     int phase_edges = 0;
+    int flag_edges = 0;
 
     for (genvar i = 0; i < OUTPUTS; i++) begin : edges
         always @(posedge outs[i]) begin
@@ -60,6 +61,7 @@ module tb_javal_seq;
 
     always @(posedge dut.gated_clock) gated_edges++;
     always @(posedge dut.phase_clock) phase_edges++;
+    always @(posedge dut.flag_clock) flag_edges++;
 
     int ready_hold_rises = 0;
     always @(posedge dut.ready_hold) ready_hold_rises++;
@@ -225,7 +227,7 @@ module tb_javal_seq;
     // hold edge and the settling time. A cold refresh is the first to complete after reset.
     task automatic refresh_checked(input string what, input bit cold = 1'b0);
         realtime refresh_rose, start_edge, sample_end;
-        int samp_rises, read_rises, bandgap_rises, fast_rises, gated_before, phase_before, sampling_before;
+        int samp_rises, read_rises, bandgap_rises, fast_rises, gated_before, phase_before, sampling_before, flags_before;
         int clocks, coarse, sampling, register_clocks;
         bit from_bandgap, phases_good;
 
@@ -271,6 +273,7 @@ module tb_javal_seq;
         samp_rises = rises[SAMP];
         read_rises = rises[READ];
         sampling_before = gated_edges;
+        flags_before = flag_edges;
 
         // Sampling
         phases_good = 1'b1;
@@ -288,6 +291,10 @@ module tb_javal_seq;
         check(gated_edges - sampling_before == sampling / TICK_CLOCKS,
               $sformatf("%s: %0d register clock edges for %0d clocks of sampling, expected %0d", what,
                         gated_edges - sampling_before, sampling, sampling / TICK_CLOCKS));
+
+        // The flags move at the end of the coarse part and of sampling, and follow REFRESH.
+        check(flag_edges - flags_before <= 4,
+              $sformatf("%s: %0d flag clock edges while sampling", what, flag_edges - flags_before));
 
         // Hold edge and settling
         wait_rise(READY, 6000.0, what);
@@ -314,16 +321,14 @@ module tb_javal_seq;
 
         // The prescaler clock runs on every edge from the start of the refresh to READY, and at most on
         // the two synchroniser edges before it. The register clock takes every edge of the external
-        // START and the hold, the first edge of an internal START, and every fourth edge of the counts.
-        // An internal refresh from rest skips that first edge, because done and S_read are already clear.
+        // START and the hold, and every fourth edge of the counts.
         clocks = $rtoi((rose[READY] - start_edge) / PERIOD + 0.5) + 1;
         check(phase_edges - phase_before >= clocks && phase_edges - phase_before <= clocks + 2,
               $sformatf("%s: %0d prescaler clock edges for %0d clocks of refresh", what, phase_edges - phase_before,
                         clocks));
-        register_clocks = 1 + (from_bandgap ? 1 + BG_START_CLOCKS / TICK_CLOCKS : 2) + sampling / TICK_CLOCKS + 4 +
+        register_clocks = 1 + (from_bandgap ? BG_START_CLOCKS / TICK_CLOCKS : 2) + sampling / TICK_CLOCKS + 4 +
                           SETTLE_CLOCKS / TICK_CLOCKS;
-        check(gated_edges - gated_before >= register_clocks - from_bandgap &&
-              gated_edges - gated_before <= register_clocks + 2,
+        check(gated_edges - gated_before >= register_clocks && gated_edges - gated_before <= register_clocks + 2,
               $sformatf("%s: %0d register clock edges for %0d clocks of refresh, expected %0d", what,
                         gated_edges - gated_before, clocks, register_clocks));
         #0.01;
@@ -499,13 +504,14 @@ module tb_javal_seq;
     endtask
 
     task automatic expect_quiet_clock(input realtime window, input string what);
-        int count_before, phase_before;
+        int count_before, phase_before, flags_before;
         count_before = gated_edges;
         phase_before = phase_edges;
+        flags_before = flag_edges;
         #(window);
-        check(gated_edges == count_before && phase_edges == phase_before,
-              $sformatf("%s: %0d register and %0d prescaler clock edges while idle", what,
-                        gated_edges - count_before, phase_edges - phase_before));
+        check(gated_edges == count_before && phase_edges == phase_before && flag_edges == flags_before,
+              $sformatf("%s: %0d register, %0d prescaler and %0d flag clock edges while idle", what,
+                        gated_edges - count_before, phase_edges - phase_before, flag_edges - flags_before));
     endtask
 
     // SEQUENCE
