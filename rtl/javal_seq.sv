@@ -75,9 +75,10 @@ module javal_seq (
         end
 
     // CLOCK GATES
-    // Three gates share CLK. phase_clock steps the prescaler on every edge of a busy sequencer.
-    // gated_clock takes state and count on every edge outside the long counts and on every fourth
-    // edge inside them. flag_clock takes the flags only on an edge that moves one of them.
+    // phase_clock steps the prescaler on every edge of a busy sequencer. gated_clock takes state and
+    // count on every edge outside the long counts and on every fourth edge inside them. flag_clock
+    // takes the flags only on an edge that moves one of them. Both enables imply clock_enable, so
+    // their gates take phase_clock, and only the prescaler's gate loads CLK while the sequencer is idle.
     state_t     state;
     count_t     count;
     logic [1:0] pending, phase;
@@ -127,8 +128,8 @@ module javal_seq (
                             samp, guard, tgt, trim_apply}));
 
     javal_clock_gate phase_gate (.CLK(CLK), .enable(clock_enable), .gated_clock(phase_clock));
-    javal_clock_gate clock_gate (.CLK(CLK), .enable(register_enable), .gated_clock(gated_clock));
-    javal_clock_gate flag_gate (.CLK(CLK), .enable(flag_enable), .gated_clock(flag_clock));
+    javal_clock_gate clock_gate (.CLK(phase_clock), .enable(register_enable), .gated_clock(gated_clock));
+    javal_clock_gate flag_gate (.CLK(phase_clock), .enable(flag_enable), .gated_clock(flag_clock));
 
     // PRESCALER
     // Steps 00, 01, 11, 10, one bit a clock. It runs in a long count and rests at 00 elsewhere,
