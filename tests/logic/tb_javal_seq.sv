@@ -762,8 +762,10 @@ module tb_javal_seq;
         #(PERIOD) REFRESH = 1'b1;
         refresh_rose = $realtime;
         wait_rise(SAMP, 2000.0, "REFRESH low in a wake");
-        check_time(rose[SAMP] - refresh_rose, 5 * PERIOD - 40.0, 5 * PERIOD - 40.0, "REFRESH low in a wake: REFRESH to samp");
-        check(rises[SAMP] == samp_rises + 1 && rises[READY] == ready_rises, "REFRESH low in a wake: refresh before READY");
+        check_time(rose[SAMP] - refresh_rose, 5 * PERIOD - 40.0, 5 * PERIOD - 40.0,
+                   "REFRESH low in a wake: REFRESH to samp");
+        check(rises[SAMP] == samp_rises + 1 && rises[READY] == ready_rises,
+              "REFRESH low in a wake: refresh before READY");
         #1000 REFRESH = 1'b0;
         wait_rise(READY, 25000.0, "REFRESH low in a wake");
         #2000;
