@@ -227,8 +227,8 @@ module tb_javal_seq;
     // hold edge and the settling time. A cold refresh is the first to complete after reset.
     task automatic refresh_checked(input string what, input bit cold = 1'b0);
         realtime refresh_rose, start_edge, sample_end;
-        int samp_rises, read_rises, bandgap_rises, fast_rises, gated_before, phase_before, sampling_before, flags_before;
-        int clocks, coarse, sampling, register_clocks;
+        int samp_rises, read_rises, bandgap_rises, fast_rises, clocks, coarse, sampling;
+        int gated_before, phase_before, sampling_before, flags_before, register_clocks;
         bit from_bandgap, phases_good;
 
         from_bandgap = MODE;
