@@ -34,9 +34,9 @@ Blocks
      - View
      - Area (um2)
    * - javal_seq
-     - phase sequencer on DVDD, clocked at 4 MHz and gated off when idle
-     - SystemVerilog, 371 cells after the stock flow
-     - 4,551
+     - phase sequencer on DVDD at 4 MHz, its long counts stepped on every fourth clock and its clock gated off when idle
+     - SystemVerilog, 403 cells after the stock flow
+     - 4,993
    * - javal_drive
      - twenty-one cross-coupled 1.2 V to 3.3 V level shifters and switch gate drivers, off while DVDD is absent
      - drawn in Magic, extracted
@@ -60,7 +60,7 @@ Blocks
 
 The areas are those of the drawn blocks (signoff's area_um2 in the CI run of bb15ea2, the drive's from
 a drc, lvs and pex run of the tree of this landing) and the sequencer's placed cells after the stock flow.
-The drawn blocks add up to 92,256 um2; with the bandgap's budget of 25,000 um2 the 0.12 mm2 planned for the
+The drawn blocks add up to 92,698 um2; with the bandgap's budget of 25,000 um2 the 0.12 mm2 planned for the
 macro leaves little to the spacing and wiring between the blocks. The blocks are drawn and checked one by one, and the macro's own layout is
 not drawn. The extraction of each block is capacitance only.
 
@@ -227,6 +227,47 @@ charge is discarded, and READY then stays low until another refresh completes.
      - 3 clocks
      - 4 clocks
 
+Supply current
+--------------
+
+The macro is active from EN rising to EN falling, and the 20 uA of the active row holds in each state
+of that time, with the sequencer counting where it counts. The long counts of the sequencer step on every
+fourth clock from a prescaler, and its flags are clocked only on the edges that move them, so it draws
+1.62 uA while it counts and 0.47 uA while its clock is gated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - State at tt, both rails
+     - Macro
+     - Sequencer
+     - Total
+   * - awake, settled
+     - 15.70 uA
+     - 0.47 uA
+     - 16.17 uA
+   * - refresh from the pins, sampling
+     - 17.15 uA
+     - 1.62 uA
+     - 18.77 uA
+   * - refresh from the pins, hold edge to READY
+     - 16.60 uA
+     - 1.62 uA
+     - 18.22 uA
+   * - wake, EN to READY
+     - 16.62 uA
+     - 1.62 uA
+     - 18.24 uA
+   * - asleep at 70 C, AVDD
+     - 0.70 nA
+     -
+     -
+
+The figures come from the supply testbench on the extracted blocks (``signoff sim`` at tt on the tree
+of this change, outside CI). The sequencer's share is read on its gate netlist in runs of its own, and a
+wake is counted on the same clocks as a refresh's sampling, so the sampling run stands for both.
+
 Internal mode
 -------------
 
@@ -244,7 +285,7 @@ from a read at the chosen BG_TRIM, and verifies both, at 27 C and nominal suppli
 The locked held-error row of the specification (1 mV) is met in the external mode. The internal mode has
 rows of its own: its held error after both trims is held to 2 mV over the corners, with 1 mV as a
 stretch, because the bandgap's curvature and the drift that its amplifier's offset leaves once trimmed
-add to the external mode's budget. Its current while refreshing (26.3 uA at tt, from both rails, with the
+add to the external mode's budget. Its current while refreshing (21.6 uA at tt, from both rails, with the
 sequencer counting) exceeds the 20 uA of the active row, which the external mode meets, and its sampled
 noise (128 uV rms at tt) exceeds its own 100 uV row. Both are open items in signoff/pending. javal_bandgap
 is simulated as a schematic; it is not drawn yet.
@@ -291,10 +332,10 @@ it is 37.2, 36.4 and 39.2 uV rms at tt, slow_cold and fast_hot, dominated by the
 thick-oxide input pair. Both come from .noise, because ngspice's devices are silent in transient, and
 they apply while READY is high (VOUT follows VCM for the 16 us of sampling).
 
-The sequencer holds 371 cells in 4550.5 um2 after the stock OpenROAD flow, with its clock gate kept as one
-sg13g2_lgcp_1. Its worst setup slack is 148.49 ns and its worst hold slack 0.105 ns over the slow and
-fast Liberty corners with a 5% derate, at the 250 ns clock, and the route has no violation (``make flow``
-on the tree of the internal mode's landing, outside CI).
+The sequencer holds 403 cells in 4993.2 um2 after the stock OpenROAD flow, with its three clock gates kept
+as sg13g2_lgcp_1 cells. Its worst setup slack is 148.38 ns and its worst hold slack 0.112 ns over the slow
+and fast Liberty corners with a 5% derate, at the 250 ns clock, and the route has no violation (flow
+testbench, ``signoff sim`` on the tree of this change, outside CI).
 
 .. image:: javal_wake.png
    :alt: wake from EN at the three corners

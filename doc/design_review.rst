@@ -687,9 +687,10 @@ same testbenches in its own table.
      - medium
      - The bandgap draws 3.28 uA at tt. The internal held error is its own row at 2 mV with 1 mV as its
        stretch, and the locked held-error row stays in the external mode. The internal refresh current
-       row misses: the macro awake already draws 18.5 uA, and the counting sequencer adds 3.2 uA.
+       row misses: the macro draws 20.0 uA refreshing with the bandgap on, and the counting sequencer
+       adds 1.6 uA.
      - rows bandgap_on_current, internal_refresh_current and internal_held_error
-     - 26.3 uA refreshing at tt (in signoff/pending); held error after both trims 0.098, 0.681 and
+     - 21.6 uA refreshing at tt (in signoff/pending); held error after both trims 0.098, 0.681 and
        0.986 mV at tt, slow_cold and fast_hot
    * - B5
      - The internal testbenches had no CPU line, and need at least 165 CPU minutes.
@@ -777,5 +778,26 @@ These depart from the plan, or were found while it was built.
 - The production procedure reads the part four times in the internal mode: at BG_TRIM 32 and 16, at
   the chosen bandgap code (the charge trim's read), and to verify. The bandgap step is not linear enough
   to predict the charge code from the first two reads (0.43 mV off at tt).
-- The sequencer's clock runs through the whole internal refresh, and its gate netlist draws 3.67 uA
-  while it counts, against 0.46 uA idle.
+- The sequencer counts an internal refresh on every fourth clock, and its gate netlist draws 1.60 uA
+  while it counts, against 0.47 uA idle (supply_internal testbench, signoff sim at tt).
+
+Active current of the landed macro
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - A1
+     - At tt the macro drew 23.4 uA sampling and 22.8 uA waking, with every sequencer flop clocked.
+     - high
+     - Counts on every fourth clock, and the output stage near 9.5 uA.
+     - supply testbench, rows refresh_current and wake_current
+     - 18.77 and 18.24 uA (signoff sim, tt)
+

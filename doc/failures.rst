@@ -261,6 +261,20 @@ Sequencer testbench gaps
    points of the wake, hold and settling. An abort that goes to SLEEP instead of IDLE still passes,
    because the outputs are the same.
 
+Active current while refreshing
+   The supply testbench read the macro only in its settled read state, and the sequencer only with its
+   register clock gated, so the active row passed at 18.5 uA while the macro drew 23.4 uA sampling and
+   22.8 uA from EN to READY at tt. Two causes added up. The sequencer's clock gate was open in every state
+   but IDLE and AWAKE, so all of its flops ran at 4 MHz through each refresh and wake count (3.70 uA on
+   the gate netlist). The output stage, with its drawn class-AB halves, drew 11.8 uA instead of the
+   planned 10 uA, and about 1.3 uA more while VOUT sits at VCM in sampling. The long counts now advance
+   on every fourth clock, from a prescaler on a gate of its own, and the flags take a third gate that
+   opens only on an edge that moves one of them (1.62 uA counting). The replica sources mrps and mrns went
+   from 2 to 1.8 um, which sets the output stage near 9.5 uA. The testbench now reads the sampling, the
+   hold edge to READY and EN to READY as rows of their own: 18.77 uA refreshing, 18.24 uA waking and
+   16.17 uA awake (supply testbench, signoff sim at tt). The internal mode's refresh current fell from
+   26.3 to 21.6 uA with the same change, still over its row (second attempt on that row).
+
 Layout
 ------
 

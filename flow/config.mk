@@ -8,9 +8,9 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/javal_seq.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export JAVAL_SDC     = $(SDC_FILE)
 
-# CLOCK GATE
-# The RTL's latch clock gate is kept as a black box and mapped onto sg13g2_lgcp_1, as in the
-# gate netlist for the co-simulation. Left to the stock synthesis it would become a plain latch.
+# CLOCK GATES
+# The RTL's latch clock gates are kept as black boxes and mapped onto sg13g2_lgcp_1, as in the
+# gate netlist for the co-simulation. Left to the stock synthesis each would become a plain latch.
 export SYNTH_HDL_FRONTEND     = slang
 export SYNTH_BLACKBOXES       = javal_clock_gate
 export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/clock_gate.tcl

@@ -8,8 +8,8 @@ read_liberty -lib $liberty
 read_slang rtl/javal_seq.sv --top javal_seq --blackboxed-module javal_clock_gate
 hierarchy -check -top javal_seq
 
-# CLOCK GATE
-# The RTL latch and AND become the kit's integrated clock gate, which is timed as one cell.
+# CLOCK GATES
+# Each RTL latch and AND becomes the kit's integrated clock gate, which is timed as one cell.
 techmap -map flow/clock_gate_map.v
 hierarchy -check -top javal_seq
 

@@ -2,6 +2,7 @@
 
 from . import sim
 
+ACTIVE_TEMP = 27.0  # the active rows, at the typical corner
 MACRO = ["active_avdd_ua", "active_dvdd_ua", "sleep_na", "wake_macro_ua", "sampling_macro_ua", "settling_macro_ua"]
 
 
@@ -25,6 +26,14 @@ def main():
     folder = sim.signoff_files()[0]
     corner = sim.corner_parameters()
     macro = sim.printed(sim.run(sim.plain_deck("supply", corner, folder), "supply", folder), MACRO)
+
+    # The sleep row alone is read away from 27 C, and it takes the analog rail only, so the sequencer's
+    # runs, most of the bench's cost, are made at 27 C alone.
+    if corner["temp"] != ACTIVE_TEMP:
+        for name, value in macro.items():
+            print(f"{name} = {value:.6g}")
+        return
+
     sequencer = sim.printed(sim.run(sim.plain_deck("supply_seq", corner, folder), "supply_seq", folder), ["sequencer_ua"])
     sequencer.update(sim.printed(sim.run(sim.plain_deck("supply_seq_sample", corner, folder), "supply_seq_sample", folder),
                                  ["sequencer_sampling_ua"]))

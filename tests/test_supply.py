@@ -65,3 +65,12 @@ def test_a_missing_macro_figure_fails(bench, line):
     bench["supply"] = MACRO_LOG.replace(line + "\n", "")
     with pytest.raises(sim.SimulationError):
         supply.main()
+
+
+def test_away_from_27_c_only_the_macro_runs(bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    del bench["supply_seq"], bench["supply_seq_sample"]
+    supply.main()
+    out = capsys.readouterr().out
+    assert sim.printed(out, ["sleep_na"]) == {"sleep_na": 0.5}
+    assert "active_ua" not in out and "refresh_ua" not in out

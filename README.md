@@ -109,7 +109,7 @@ with the limits' wording, the model beside the transistors, the error budget and
 
 The new parts moved the external mode's figures at tt as follows (testbenches run at tt on the tree of
 this landing with `signoff sim`, outside CI): the cycle error reads 0.079 mV (0.0348 before), the wake
-kick 14.93 mV (14.9), the active current 18.55 uA (18.5) and the sleep current at 70 C 0.70 nA (0.51),
+kick 14.93 mV (14.9) and the sleep current at 70 C 0.70 nA (0.51),
 with the shifted controls all off without DVDD and the bias start 0.42 us. The cycle error moved with the
 first refresh, which now samples 32 us, and the sleep current with the nine new shifters and the bandgap.
 
@@ -126,8 +126,8 @@ The internal mode's rows are the project's own. Figures marked `make internal` c
 | the same on 10 mismatch samples | 10 us | 8.62 to 8.95 us |  |  | bandgap |
 | bandgap loop phase margin | 55 deg | 63.6 deg | 61.7 deg | 66.6 deg | bandgap |
 | bandgap current while on | 3.5 uA | 3.28 uA |  |  | bandgap |
-| current refreshing, both rails (missed) | 20 uA | 26.3 uA |  |  | supply_internal |
-| average at a 10 ms refresh interval (missed) | 1 uA | 1.19 uA |  |  | supply_internal |
+| current refreshing, both rails (missed) | 20 uA | 21.6 uA |  |  | supply_internal |
+| average at a 10 ms refresh interval (missed) | 1 uA | 1.065 uA |  |  | supply_internal |
 | sampled noise from the bandgap, from .noise (missed) | 100 uV rms | 128.0 uV rms | not measured | 146.8 uV rms | noise_internal |
 | output drift from DC leakage at 70 C | 0.01 mV/ms | 0.00039 mV/ms | 0.00026 mV/ms | 0.0030 mV/ms | leakage |
 
@@ -138,10 +138,12 @@ budget at 1 kHz, and that sets the internal mode's sampled noise. On the ten mis
 untrimmed tap spreads by 9.2 mV rms and, once trimmed at 27 C, moves by 0.59 to 4.0 mV over 0 to 70 C,
 because the amplifier's offset (about 0.4 mV rms) leaves drift behind the trim. Six of the ten samples
 stopped with "timestep too small" as S_hold closed on the empty filter in the first refresh (signoff/pending).
-One refresh from the bandgap takes 7.3 nC, and the macro draws 26.3 uA while it refreshes: 3.3 uA in
-the bandgap and 3.7 uA in the sequencer, whose clock runs through the 282 us.
+One refresh from the bandgap takes 6.1 nC, and the macro draws 21.6 uA while it refreshes: 3.3 uA in
+the bandgap and 1.6 uA in the sequencer, which counts through the 282 us.
 
-At the typical corner the macro draws 18.5 uA awake and 0.51 nA from AVDD asleep at 70 C. It wakes to
+At the typical corner the macro draws 16.2 uA awake and settled, 18.8 uA while it refreshes from the
+pins, 18.2 uA from EN to READY and 0.70 nA from AVDD asleep at 70 C (supply testbench, `signoff sim` at
+tt on the tree of this change; the datasheet's Supply current section gives each share). It wakes to
 within 0.5 mV in 2.15 us into 20 pF, and its held error after trim is 0.0344 mV. Unloaded, the wake
 ends with the kick of the guards at 3.78 us, and READY follows a microsecond later.
 
@@ -175,11 +177,12 @@ At fast_hot the model's margin to its 15% row is small. The transistor wake ther
 when the buffer was drawn, and the model's terms did not follow (Schematic against drawn blocks, below).
 The cause is not traced, and the row stands in signoff/pending.
 
-The sequencer went through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, flow/run_flow.sh, run on
-the tree of this landing outside CI). With the internal refresh it holds 371 cells in 4550.5 um2, its clock
-gate kept as one sg13g2_lgcp_1. Setup slack is 148.49 ns at the slow corner and 149.22 ns at the fast one,
-and hold slack 0.342 and 0.105 ns, with a 5% derate at a 250 ns clock. The route has no DRC, antenna or
-overflow violation.
+The sequencer went through the stock OpenROAD flow on ihp-sg13g2 (flow testbench, flow/run_flow.sh, with
+`signoff sim` on the tree of this change, outside CI). It holds 403 cells in 4993.2 um2, its three clock
+gates kept as sg13g2_lgcp_1 cells: one steps a prescaler whenever the sequencer is busy, one takes state
+and count on every fourth clock of a long count, and one takes the flags only on the edges that move
+them. Setup slack is 148.38 ns at the slow corner and 149.17 ns at the fast one, and hold slack 0.339
+and 0.112 ns, with a 5% derate at a 250 ns clock. The route has no DRC, antenna or overflow violation.
 
 Stretch rows are printed by `signoff run` and gate nothing. The figures not met and the parts that are
 not finished are listed in `signoff/pending` with their reasons.
