@@ -207,7 +207,7 @@ charge is discarded, and READY then stays low until another refresh completes.
      - 5 clocks
    * - Sampling
      - 16 us
-     - 16 us
+     - 32 us (first refresh after reset)
    * - Hold edge, samp falling to S_read closing
      - 1 us
      - 1 us
@@ -315,18 +315,20 @@ Performance
 -----------
 
 Every row of the specification at the three corners, from ``.ci/run`` in a clean clone of commit
-bb15ea2 (``signoff run signoff/javal.toml``). All four analog blocks are their extractions, with the
+5e1fffa (``signoff run signoff/javal.toml``). All four analog blocks are their extractions, with the
 cap_cmim units merged per plate, and the kit's phase buffers in the deck testbenches are extracted from
 the kit's layout. Every transient runs gear integration with a largest step of 0.25 us, and the hold row at 0 C shows the charge
-that the simulation itself loses on the floating nodes: 0.0005 to 0.0064 mV/ms at the output, a floor
+that the simulation itself loses on the floating nodes: 0.0016 to 0.0069 mV/ms at the output, a floor
 under every droop figure. Where a row sweeps the load, the worst value
 over 0, 20 and 50 pF is given.
 
 .. include:: results.rst
 
 Every row of the specification is met at every corner. Of the project's own rows, the sampled noise
-misses at fast_hot (84.4 against 80 uV rms) and stands in signoff/pending, beside the two hazards of the
-sampling Miller pair (design review M1 and M2). The 0.1 to 10 Hz figure assumes a refresh every
+misses at fast_hot (84.5 against 80 uV rms) and stands in signoff/pending, beside the two hazards of the
+sampling Miller pair (design review M1 and M2). The internal mode's sampled noise has no figure in the
+table because its run at fast_hot found no operating point, and signoff then keeps none of the row's
+figures; the run's logs read 128.0 uV rms at tt and 116.2 at slow_cold. The 0.1 to 10 Hz figure assumes a refresh every
 1.0215 ms (1 ms of sleep and the refresh), the longest interval this datasheet allows. Without refreshes
 it is 37.2, 36.4 and 39.2 uV rms at tt, slow_cold and fast_hot, dominated by the flicker noise of the
 thick-oxide input pair. Both come from .noise, because ngspice's devices are silent in transient, and
@@ -395,14 +397,14 @@ on the extracted blocks, and never from the wake that it is compared with.
      - e_lin e^(−ζω_n t)/√(1 − ζ²), t counted from the end of the slew, for a wake from 0 V
      - all of the above
 
-The model's wake agrees with the transistors within 3.9% at tt, 7.9% at slow_cold and 4.8% at fast_hot, against the 15% of its row.
+The model's wake agrees with the transistors within 2.8% at tt, 4.3% at slow_cold and 11.2% at fast_hot, against the 15% of its row.
 Beside it, the model and the transistors on the held error at code 16, the droop and the slew rate:
 
 .. include:: model_results.rst
 
-- The wake intervals at tt are 0.003 us to the shifted enables, 0.055 us of bias start, 0.173 us of
-  hold-off, 0.812 us of slew and 1.130 us of settling, against 2.259 us on transistors. At slow_cold
-  the model is 0.24 us short, most likely because the bias and the gates start together in the chip
+- The wake intervals at tt are 0.008 us to the shifted enables, 0.081 us of bias start, 0.181 us of
+  hold-off, 0.806 us of slew and 1.070 us of settling, 2.147 us in all against 2.088 us on transistors.
+  At slow_cold the model is 0.13 us short, most likely because the bias and the gates start together in the chip
   while the model adds their intervals from a run where they overlap less.
 - The held step is measured in a block run and split into the step of fs, the change of the buffer's
   input difference and the step across CF; it is not predicted from the switch charge (design review
@@ -428,30 +430,30 @@ the sampled noise at 3 sigma:
      - mV
      - Source
    * - Trim quantisation and held step after trim
-     - 0.083
-     - model, slow_cold
-   * - Sampled noise at 3 sigma (71.5 uV rms)
-     - 0.215
-     - model from .noise, slow_cold
+     - 0.080
+     - model, fast_hot
+   * - Sampled noise at 3 sigma (84.5 uV rms)
+     - 0.253
+     - model from .noise, fast_hot
    * - Droop over 1 ms at 70 C
-     - 0.002
-     - model, slow_cold (0.004 on the droop testbench)
+     - 0.003
+     - model, fast_hot (0.015 on the droop testbench)
    * - Wake residual 5 us after EN, from 0 V
      - 0.000
-     - model, slow_cold
+     - model, fast_hot
    * - Mismatch, worst of 10 samples with trim reapplied
-     - 0.076
+     - 0.108
      - trim testbench, tt, CI
    * - Sum
-     - 0.376
+     - 0.444
      - against 1.5 mV
 
-The worst single error of the model's 1000 cycles at slow_cold is −0.36 mV. The longest sleep whose
-budget stays within 1.5 mV is 147 ms at tt and over 390 ms at the other two corners, but those figures
+The worst single error of the model's 1000 cycles at fast_hot is −0.41 mV. The longest sleep whose
+budget stays within 1.5 mV is 128 ms at tt and over 410 ms at the other two corners, but those figures
 rest on a droop at the simulation's floor, so the refresh interval of the operating conditions stays
-the limit. The budget, the records and the mismatch row come from the CI run of bb15ea2.
+the limit. The budget, the records and the mismatch row come from a clean-clone ``.ci/run`` of 5e1fffa.
 
-The transient of the whole macro with its sequencer (cycle row) reads 0.035, 0.025 and 0.034 mV at tt,
+The transient of the whole macro with its sequencer (cycle row) reads 0.077, 0.077 and 0.088 mV at tt,
 slow_cold and fast_hot for the same case, with
 the sampled noise absent because ngspice's devices are silent in transient.
 
@@ -461,10 +463,9 @@ VREF range
 ----------
 
 VREF may be set from 0.8 to 2.0 V with VCM at VREF + 0.4 V. The trim step scales with VREF (0.17 mV at
-0.8 V, 0.43 mV at 2.0 V) and the production procedure scales its designed step the same way. With the
-enlarged sampling Miller pair, the trim testbench at the VREF corners reads a held error after trim of
-0.0008 and 0.43 mV at slow_cold with VREF 0.8 and 2.0 V, and 0.031 and 0.024 mV at fast_hot
-(``signoff sim benches/crossed.toml trim``, run once outside CI). At slow_cold with VREF 1.6 V or more the
+0.8 V, 0.43 mV at 2.0 V) and the production procedure scales its designed step the same way. The held
+error after trim at the VREF corners is read by ``make corners`` (``signoff sim benches/crossed.toml
+trim``), outside CI, and no figure of it is given here for the present design. At slow_cold with VREF 1.6 V or more the
 first refresh after reset does not settle in its 16 us, because the loop slews from 0 V with the pair
 in (design review M1). A second refresh settles, so the first refresh after reset must be followed by
 another before the output is used or trimmed at such a VREF.

@@ -660,8 +660,8 @@ same testbenches in its own table.
      - The tap reaches vcm through R_v (615 um of rhigh, about 25 us with CS and the tap's own
        resistance), and the noise testbench of the internal mode prints the shares apart.
      - noise_internal testbench, row internal_sampled_noise (100 uV rms), in signoff/pending
-     - at tt: 128.0 uV rms in all, bandgap 116.6, R_f 19.3, R_v 8.1, buffer and switches 48.4 (146.8 at
-       fast_hot; no operating point at slow_cold). The VCM term is within its 15 uV; the bandgap's spot
+     - at tt: 128.0 uV rms in all, bandgap 116.6, R_f 19.3, R_v 8.1, buffer and switches 48.4 (116.2 at
+       slow_cold; no operating point at fast_hot, CI of 5e1fffa). The VCM term is within its 15 uV; the bandgap's spot
        noise (1.27 uV/rtHz at 1 kHz against 0.6) is not
    * - B2
      - Below the emitters' turn-on the core's branch nodes differ by less than 3 sigma of the

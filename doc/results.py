@@ -76,16 +76,19 @@ def source(name):
     return "transistors, extracted blocks"
 
 
-def spec_table(run):
+def spec_table(run, not_measured=()):
     table = values(run)
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 12 10 10 10 18", "",
              "   * - Row", "     - Limit", *[f"     - {corner}" for corner in CORNERS], "     - Source"]
     for row in rows():
         found = table.get(row["name"])
-        if found is None:
+        if found is None and row["name"] not in not_measured:
             raise ResultError(f"the run holds no figure for the row {row['name']}")
         about = row["about"] + (" (stretch)" if row.get("stretch") and "stretch" not in row["about"] else "")
         lines += [f"   * - {about[0].upper()}{about[1:]}", f"     - {limit(row)}"]
+        if found is None:
+            lines += ["     - not measured"] * len(CORNERS) + [f"     - {source(row['name'])}"]
+            continue
         for corner in CORNERS:
             lines.append(f"     - {worst(row, found[corner]):.4g}" if corner in found else "     - ")
         lines.append(f"     - {source(row['name'])}")
@@ -132,9 +135,11 @@ def main():
     parser.add_argument("--run", default="build/signoff/javal")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--name", required=True, help="the run as the tables name it, for example the CI run's commit")
+    parser.add_argument("--not-measured", action="append", default=[], metavar="ROW",
+                        help="a row that the run gave no figure for, printed as not measured; each must be named")
     arguments = parser.parse_args()
     try:
-        for name, text in (("results.rst", spec_table(arguments.run)), ("model_results.rst", model_table(arguments.run))):
+        for name, text in (("results.rst", spec_table(arguments.run, arguments.not_measured)), ("model_results.rst", model_table(arguments.run))):
             Path(arguments.out, name).write_text(HEADER.format(run=arguments.name) + "\n" + text + "\n")
             print(f"wrote {Path(arguments.out, name)}")
     except (ResultError, sim.SimulationError, OSError, ValueError) as error:

@@ -65,60 +65,54 @@ javal_bandgap is a schematic: it is drawn in a later step, and signoff/pending l
 The core, buffer, bias and drive are drawn in Magic, and every testbench simulates their extractions as
 `javal/extracted.py` gives them, with gear integration and a largest time step of 0.25 us in every
 transient. javal_bandgap is a schematic, so every row of the macro is judged on its schematic for now
-("met on the schematic"). The table below is the external mode as the CI of commit bb15ea2 read it,
-before the bandgap, the nine new shifters and the longer first refresh were added; the CI run of this
-landing prints the rows again, and the figures that the new parts moved are given after the table. Every
-row of the specification is met at every corner. Of the project's own rows, the sampled noise misses at
-fast_hot and stands in signoff/pending, beside the sampling Miller pair's undershoot, the model's small
-margin at fast_hot and the rows of the internal mode listed below. doc/datasheet.rst gives the same table
+("met on the schematic"). The table below is the external mode as a clean-clone `.ci/run` of commit
+5e1fffa read it. Every row of the specification is met at every corner. Of the project's own rows, the
+sampled noise misses at fast_hot and stands in signoff/pending, beside the sampling Miller pair's
+undershoot, the model's margin at fast_hot and the rows of the internal mode listed below. doc/datasheet.rst gives the same table
 with the limits' wording, the model beside the transistors, the error budget and the plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| cycle error, 1 ms asleep, 5 us after wake | 1.5 mV | 0.0348 mV | 0.0245 mV | 0.0341 mV | cycle |
-| held error after trim | 1 mV | 0.0344 mV | 0.0097 mV | 0.0262 mV | trim |
-| held error after trim, 10 mismatch samples at tt | 1 mV | 0.0755 mV |  |  | trim |
-| wake from EN into 20 pF, to 0.5 mV | 5 us | 2.15 us | 3.04 us | 1.52 us | wake |
+| cycle error, 1 ms asleep, 5 us after wake | 1.5 mV | 0.0772 mV | 0.0769 mV | 0.0884 mV | cycle |
+| held error after trim | 1 mV | 0.0845 mV | 0.0781 mV | 0.0806 mV | trim |
+| held error after trim, 10 mismatch samples at tt | 1 mV | 0.1078 mV |  |  | trim |
+| wake from EN into 20 pF, to 0.5 mV | 5 us | 2.09 us | 2.96 us | 1.48 us | wake |
 | wake from EN unloaded and into 50 pF (own row) | 5 us | 3.78 us | 3.79 us | 3.78 us | wake |
-| unloaded output in the 0.5 us after READY (own row) | 0.5 mV | 0.0013 mV | 0.0034 mV | 0.0015 mV | wake |
-| last departure over 0.5 mV to READY, 20 pF (own row) | ≥ 0 us | 2.60 us | 1.71 us | 3.23 us | wake |
+| unloaded output in the 0.5 us after READY (own row) | 0.5 mV | 0.0013 mV | 0.0032 mV | 0.0016 mV | wake |
+| last departure over 0.5 mV to READY, 20 pF (own row) | ≥ 0 us | 2.66 us | 1.79 us | 3.27 us | wake |
 | the same, unloaded and into 50 pF (own row) | ≥ 0 us | 0.97 us | 0.96 us | 0.97 us | wake |
-| model wake against transistors | 15% | 3.6% | 3.8% | 13.6% | model |
-| wake kick, VOUT from its held value until READY | 50 mV | 14.9 mV | 21.7 mV | 28.4 mV | cycle |
+| model wake against transistors | 15% | 2.8% | 4.3% | 11.2% | model |
+| wake kick, VOUT from its held value until READY | 50 mV | 11.3 mV | 18.4 mV | 24.9 mV | cycle |
 | bias start | 5 us | 0.42 us | 0.48 us | 0.38 us | startup |
 | shifted controls not off with DVDD absent | 0 | 0 | 0 | 0 | startup |
-| droop at 70 C | 0.5 mV/ms | 0.0070 mV/ms | 0.0041 mV/ms | 0.0152 mV/ms | droop |
-| hold drift at 0 C, the simulation's own (own row) | 0.01 mV/ms | 0.0064 mV/ms | 0.0039 mV/ms | 0.0005 mV/ms | droop |
-| phase margin, 0 to 50 pF, both loops | 55 deg | 68.0 deg | 68.9 deg | 66.2 deg | stability |
-| guard follower phase margin, guard closed and open | 55 deg | 88.5 deg | 89.3 deg | 88.0 deg | stability |
-| PSRR at 1 kHz | 50 dB | 62.9 dB | 61.7 dB | 60.8 dB | psrr |
-| active current, both rails | 20 uA | 18.5 uA |  |  | supply |
-| sleep current from AVDD at 70 C | 100 nA | 0.51 nA |  |  | supply |
+| droop at 70 C | 0.5 mV/ms | 0.0076 mV/ms | 0.0069 mV/ms | 0.0151 mV/ms | droop |
+| hold drift at 0 C, the simulation's own (own row) | 0.01 mV/ms | 0.0025 mV/ms | 0.0069 mV/ms | 0.0016 mV/ms | droop |
+| phase margin, 0 to 50 pF, both loops | 55 deg | 63.5 deg | 64.3 deg | 61.7 deg | stability |
+| guard follower phase margin, guard closed and open | 55 deg | 88.4 deg | 89.3 deg | 88.0 deg | stability |
+| PSRR at 1 kHz | 50 dB | 62.9 dB | 61.7 dB | 60.2 dB | psrr |
+| active current, both rails, awake and settled | 20 uA | 16.2 uA |  |  | supply |
+| the same, refreshing from the pins, sequencer counting (own row) | 20 uA | 18.8 uA |  |  | supply |
+| the same, EN to READY, sequencer counting (own row) | 20 uA | 18.2 uA |  |  | supply |
+| sleep current from AVDD at 70 C | 100 nA | 0.70 nA |  |  | supply |
 | sampled noise frozen by a refresh, from .noise (own row, missed) | 80 uV rms | 76.7 uV rms | 71.5 uV rms | 84.5 uV rms | noise |
 | 0.1 to 10 Hz noise, refreshed every 1.02 ms (stretch, from .noise) | 20 uV rms | 10.2 uV rms | 9.5 uV rms | 11.3 uV rms | noise |
-| trim step, code 0 to 31 | 0.2375 to 0.2625 mV | 0.2482 mV | 0.2484 mV | 0.2479 mV | transfer |
-| code 0 from code 16 | -16.5 to -15.5 steps | -15.89 steps | -15.89 steps | -15.87 steps | transfer |
-| code 31 from code 16 | 14.5 to 15.5 steps | 15.11 steps | 15.11 steps | 15.13 steps | transfer |
+| trim step, code 0 to 31 | 0.2375 to 0.2625 mV | 0.2480 mV | 0.2483 mV | 0.2477 mV | transfer |
+| code 0 from code 16 | -16.5 to -15.5 steps | -15.89 steps | -15.90 steps | -15.88 steps | transfer |
+| code 31 from code 16 | 14.5 to 15.5 steps | 15.11 steps | 15.10 steps | 15.12 steps | transfer |
 | codes out of order | 0 | 0 | 0 | 0 | transfer |
-| residual of a trim against VTGT ± 3 mV | 0.2 mV | 0.0426 mV | 0.0680 mV | 0.0535 mV | offset |
+| residual of a trim against VTGT ± 3 mV | 0.2 mV | 0.0882 mV | 0.0640 mV | 0.1133 mV | offset |
 | sequencer testbench failures | 0 | 0 |  |  | logic |
 | unknown outputs after reset | 0 | 0 |  |  | logic |
-| setup slack, slow and fast Liberty, 5% derate | 0 ns | 148.58 ns |  |  | flow |
-| hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.118 ns |  |  | flow |
+| setup slack, slow and fast Liberty, 5% derate | 0 ns | 148.38 ns |  |  | flow |
+| hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.112 ns |  |  | flow |
 | routing and DRC violations | 0 | 0 |  |  | flow |
 
-The new parts moved the external mode's figures at tt as follows (testbenches run at tt on the tree of
-this landing with `signoff sim`, outside CI): the cycle error reads 0.079 mV (0.0348 before), the wake
-kick 14.93 mV (14.9) and the sleep current at 70 C 0.70 nA (0.51),
-with the shifted controls all off without DVDD and the bias start 0.42 us. The cycle error moved with the
-first refresh, which now samples 32 us, and the sleep current with the nine new shifters and the bandgap.
-
 The internal mode's rows are the project's own. Figures marked `make internal` come from that target
-(doc/internal.rst); the others from `signoff sim` at each corner on the tree of this landing.
+(doc/internal.rst); the others from the same CI run.
 
 | Row, internal mode | Limit | tt | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| held error after both trims at 27 C | 2 mV (1 mV stretch) | 0.098 mV | 0.681 mV | 0.986 mV | trim_internal |
+| held error after both trims at 27 C | 2 mV (1 mV stretch) | 0.098 mV | 0.682 mV | 0.982 mV | trim_internal |
 | the same at 0 and 70 C | 2 mV | 0.419 and 0.519 mV |  |  | trim_internal, `make internal` |
 | the same on 10 mismatch samples | 2 mV | 4 of 10 ran, 0.042 to 0.115 mV |  |  | trim_internal, `make internal` |
 | cycle from the bandgap, 1 ms asleep, against the tap | 1.5 mV | 0.275 mV | 0.158 mV | 0.457 mV | cycle_internal, `make internal` |
@@ -128,11 +122,12 @@ The internal mode's rows are the project's own. Figures marked `make internal` c
 | bandgap current while on | 3.5 uA | 3.28 uA |  |  | bandgap |
 | current refreshing, both rails (missed) | 20 uA | 21.6 uA |  |  | supply_internal |
 | average at a 10 ms refresh interval (missed) | 1 uA | 1.065 uA |  |  | supply_internal |
-| sampled noise from the bandgap, from .noise (missed) | 100 uV rms | 128.0 uV rms | not measured | 146.8 uV rms | noise_internal |
+| sampled noise from the bandgap, from .noise (missed) | 100 uV rms | 128.0 uV rms | 116.2 uV rms | not measured | noise_internal |
 | output drift from DC leakage at 70 C | 0.01 mV/ms | 0.00039 mV/ms | 0.00026 mV/ms | 0.0030 mV/ms | leakage |
 
-At slow_cold the noise testbench's operating point with the bandgap on fails, and the row is not
-measured there. The bandgap's 1.2 V tap reads 1.1999, 1.1968 and 1.2015 V at code 32 and moves by 0.37, 0.58 and 0.55 mV
+At fast_hot the noise testbench's operating point with the bandgap on fails, and the row is not
+measured there. signoff then keeps none of the row's figures, so the tt and slow_cold figures above are
+read from the run's logs. The bandgap's 1.2 V tap reads 1.1999, 1.1968 and 1.2015 V at code 32 and moves by 0.37, 0.58 and 0.55 mV
 over 0 to 70 C. Its spot noise is 1.27, 0.61 and 0.40 uV/rtHz at 1, 10 and 100 kHz at tt, twice its
 budget at 1 kHz, and that sets the internal mode's sampled noise. On the ten mismatch samples the
 untrimmed tap spreads by 9.2 mV rms and, once trimmed at 27 C, moves by 0.59 to 4.0 mV over 0 to 70 C,
@@ -144,7 +139,7 @@ the bandgap and 1.6 uA in the sequencer, which counts through the 282 us.
 At the typical corner the macro draws 16.2 uA awake and settled, 18.8 uA while it refreshes from the
 pins, 18.2 uA from EN to READY and 0.70 nA from AVDD asleep at 70 C (supply testbench, `signoff sim` at
 tt on the tree of this change; the datasheet's Supply current section gives each share). It wakes to
-within 0.5 mV in 2.15 us into 20 pF, and its held error after trim is 0.0344 mV. Unloaded, the wake
+within 0.5 mV in 2.09 us into 20 pF, and its held error after trim is 0.0845 mV. Unloaded, the wake
 ends with the kick of the guards at 3.78 us, and READY follows a microsecond later.
 
 The noise that a refresh freezes is 2.5 to 2.9 times the kT/C of 28.8 uV rms that 5 pF allows. The
@@ -169,13 +164,13 @@ corner, in the model testbench, and is compared there with the transistor wake f
 
 | Corner | Model wake | Transistor wake | Difference |
 |---|---|---|---|
-| tt | 2.23 us | 2.15 us | 3.6% |
-| slow_cold | 2.92 us | 3.04 us | 3.8% |
-| fast_hot | 1.73 us | 1.52 us | 13.6% |
+| tt | 2.15 us | 2.09 us | 2.8% |
+| slow_cold | 2.83 us | 2.96 us | 4.3% |
+| fast_hot | 1.65 us | 1.48 us | 11.2% |
 
-At fast_hot the model's margin to its 15% row is small. The transistor wake there became 0.16 us shorter
-when the buffer was drawn, and the model's terms did not follow (Schematic against drawn blocks, below).
-The cause is not traced, and the row stands in signoff/pending.
+At fast_hot the model lies furthest from the transistors. The transistor wake there became 0.16 us
+shorter when the buffer was drawn, and the model's terms did not follow (Schematic against drawn blocks,
+below). The cause is not traced, and it stands in signoff/pending.
 
 The sequencer went through the stock OpenROAD flow on ihp-sg13g2 (flow testbench, flow/run_flow.sh, with
 `signoff sim` on the tree of this change, outside CI). It holds 403 cells in 4993.2 um2, its three clock
@@ -391,8 +386,9 @@ run's ratio of wall to CPU time it would take 60 to 82 minutes of the 120.
 With the internal mode, CI of 882493e in a clean clone took 375.8 CPU minutes and 3792 s on 8 cores, over
 the 200 CPU minutes. The internal mode's own testbenches take 57 of them (trim_internal 24.9, supply_internal
 12.7, noise_internal 10.2, bandgap 8.8, leakage 0.4), and the macro testbenches cost 2 to 3.7 times what
-they did in ed79b95, with the bandgap and the nine new shifters in every macro netlist. That is an open
-item in signoff/pending.
+they did in ed79b95, with the bandgap and the nine new shifters in every macro netlist. A clean clone
+of 5e1fffa took 293.4 CPU minutes and 3513 s on 8 cores, still over the 200 CPU minutes, with the supply
+testbench at 12.5 minutes and the model at 38.1 the largest. That is an open item in signoff/pending.
 
 doc/failures.rst (CI cost of the co-simulated clock) tells how the clock and the sequencer's supply run
 were made cheaper between 06043a0 and a7ccbe4.
