@@ -286,7 +286,7 @@ The locked held-error row of the specification (1 mV) is met in the external mod
 rows of its own: its held error after both trims is held to 2 mV over the corners, with 1 mV as a
 stretch, because the bandgap's curvature and the drift that its amplifier's offset leaves once trimmed
 add to the external mode's budget. Its current while refreshing (21.6 uA at tt, from both rails, with the
-sequencer counting) exceeds the 20 uA of the active row, which the external mode meets, and its sampled
+sequencer counting, supply_internal testbench in the CI run below) exceeds the 20 uA of the active row, which the external mode meets, and its sampled
 noise (128 uV rms at tt) exceeds its own 100 uV row. Both are open items in signoff/pending. javal_bandgap
 is simulated as a schematic; it is not drawn yet.
 

@@ -129,6 +129,11 @@ Weak leaker at the cold corner
 Testbenches
 -----------
 
+Sleep window over the wake edge
+   The longer supply testbench first read the sleep current up to the wake at 76 us, and read 8.9 nA at
+   27 C against 0.26 nA before. The level shifters' switching current at the wake edge fell inside the
+   10 us average. The window now ends 1 us before the wake, and the sleep current at 70 C reads 0.70 nA.
+
 Operating point of the whole macro
    The storage nodes fs, fb, cfb and t have no DC path in the hold and read phases, and the operating
    point of the whole macro with the sequencer's bridges did not converge (timestep too small at the
@@ -274,6 +279,13 @@ Active current while refreshing
    hold edge to READY and EN to READY as rows of their own: 18.77 uA refreshing, 18.24 uA waking and
    16.17 uA awake (supply testbench, signoff sim at tt). The internal mode's refresh current fell from
    26.3 to 21.6 uA with the same change, still over its row (second attempt on that row).
+
+REFRESH low for one clock in a wake
+   The first cut of the quarter-rate counting clocked refresh_last only on the register ticks, so a
+   REFRESH that fell for one clock during a wake count and rose again was never seen as an edge, where
+   the full-rate sequencer started a refresh. refresh_last now takes every edge on which it differs from
+   the synchroniser, and the sequencer testbench drops REFRESH for one clock in a wake (4 failures on the
+   first cut, none now).
 
 Layout
 ------
@@ -612,6 +624,15 @@ Sequencer current while counting
    That testbench too stopped with "timestep too small" at a clock edge 5 us in with REFRESH at 2.4 us,
    and ran with REFRESH at 2.65 us. The cause, stiffness of the gate netlist at its flops' edges, is not
    cured, only moved off the grid of this run.
+
+Sequencer decks stopped at clock edges
+   With the active current read while the sequencer counts, every gate-level deck stopped with
+   "timestep too small" about 0.6 ns into a clock edge at tt: the external refresh on the old netlist at
+   3.26 us, and the internal one on the quarter-rate netlist at 4.0 to 5.3 us. A PWL clock, another
+   REFRESH time, method=trap, rshunt, a looser reltol and a shorter step each moved the stop or cured
+   one run only. ``.option cshunt=1e-17`` (0.01 fF on every node) let every deck run on both netlists,
+   and the counting current of the old netlist read 3.70 uA with it, as it did in the one run that got
+   through without it. The three sequencer decks carry the option.
 
 Leakage read from a transient operating point
    With its femtoampere tolerances tightened, the operating point of the sleeping core failed Newton's

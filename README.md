@@ -160,7 +160,8 @@ that the datasheet allows, 1 ms of sleep plus a refresh (1.0215 ms). Without the
 estimates from .noise, because ngspice's devices are silent in transient.
 
 The model (javal/model.py) takes every parameter from block runs on the extracted blocks at the same
-corner, in the model testbench, and is compared there with the transistor wake from EN:
+corner, in the model testbench, and is compared there with the transistor wake from EN (clean-clone
+`.ci/run` of 5e1fffa, extracted blocks):
 
 | Corner | Model wake | Transistor wake | Difference |
 |---|---|---|---|
